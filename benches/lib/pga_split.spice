@@ -1,0 +1,54 @@
+* pga_split: bench harness, the wiring of cells/pga_top.spice with each block's supply on a pin of its own
+* (for the idd bench's shares) and the CMFB control net cut in two, vctl_c at the CMFB amplifier's output
+* and vctl_l at the load's steered sinks (for the cmfb bench's loop break). Joined, the two are pga_top:
+* tests/test_bench_wiring.py checks that it stays so.
+.subckt pga_split vdd_bias vdd_fvs vdd_load vdd_cmfb vdd_dac vdd_ctrl vss inp inn outp outn iref rng trim0 trim1 trim2 trim3 trim4 trim5 vctl_c vctl_l
+* --- blocks ---
+Xbias vdd_bias vss b_skfvs b_skload b_skcas b_skcmfb b_srfvs b_srload b_srcmfb b_tail b_tailp pga_bias
+Xfvs vdd_fvs vss inp inn ga_p gb_p ga_n gb_n b_skfvs b_srfvs pga_fvs
+Xquad ga_p gb_p ga_n gb_n fp fn vss b_tail pga_quad
+Xload vdd_load vss fp fn outp outn vctl_l sel sel_b b_skload b_srload b_skcas b_tailp pga_load
+Xcmfb vdd_cmfb vss outp outn inp inn vctl_c b_skcmfb b_srcmfb pga_cmfb
+Xdac vdd_dac vss iref outp outn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 pga_trimdac
+Xctrl trim0 trim1 trim2 trim3 trim4 trim5 rng d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 sel sel_b vdd_ctrl vss pga_ctrl
+Xpins trim0 trim1 trim2 trim3 trim4 trim5 rng vdd_ctrl vss pga_pins
+* --- estimated wire loads ---
+* follower outputs to quad gates: short, matched routes (~40 um)
+XWgap ga_p vss cparasitic c=5f
+XWgbp gb_p vss cparasitic c=5f
+XWgan ga_n vss cparasitic c=5f
+XWgbn gb_n vss cparasitic c=5f
+* quad drains to the folding nodes (~50 um, wide)
+XWfp fp vss cparasitic c=8f
+XWfn fn vss cparasitic c=8f
+* outputs: load, CMFB sense, trim DAC (~80 um)
+XWop outp vss cparasitic c=10f
+XWon outn vss cparasitic c=10f
+* CMFB control and the range switch gates
+XWvc vctl_l vss cparasitic c=5f
+XWsel sel vss cparasitic c=5f
+XWselb sel_b vss cparasitic c=5f
+* bias lines from pga_bias to each block (~100-200 um, low current)
+XWb1 b_skfvs vss cparasitic c=10f
+XWb2 b_skload vss cparasitic c=10f
+XWb3 b_skcas vss cparasitic c=10f
+XWb4 b_skcmfb vss cparasitic c=10f
+XWb5 b_srfvs vss cparasitic c=10f
+XWb6 b_srload vss cparasitic c=10f
+XWb7 b_srcmfb vss cparasitic c=10f
+XWb8 b_tail vss cparasitic c=10f
+XWb9 b_tailp vss cparasitic c=10f
+* trim word to the DAC switches (~100 um each)
+XWd0 d0 vss cparasitic c=3f
+XWd1 d1 vss cparasitic c=3f
+XWd2 d2 vss cparasitic c=3f
+XWd3 d3 vss cparasitic c=3f
+XWd4 d4 vss cparasitic c=3f
+XWd5 d5 vss cparasitic c=3f
+XWdb0 db0 vss cparasitic c=3f
+XWdb1 db1 vss cparasitic c=3f
+XWdb2 db2 vss cparasitic c=3f
+XWdb3 db3 vss cparasitic c=3f
+XWdb4 db4 vss cparasitic c=3f
+XWdb5 db5 vss cparasitic c=3f
+.ends pga_split

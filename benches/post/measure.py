@@ -1,0 +1,380 @@
+"""Measurements of the pga benches.
+
+Each bench deck simulates and writes its vectors with ngspice `wrdata` (one scale column, a header of
+vector names); `python3 benches/post/measure.py BENCH` runs in the project's root after the deck, reads
+those files from $SIGNOFF_DIR and prints the bench's figures as `name = number`.
+
+A measurement that cannot be made (a missing or garbled file, no crossing, a window outside the run)
+raises MeasureError and the script exits non-zero, printing no figure: it is never a pass.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------------
+# reading
+def load_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: a header line, then rows of numbers.
+    Complex vectors (from .ac) come as two columns, real and imaginary, under one name; the header then
+    holds the name once and the row one more number: such files are read with load_complex()."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few rows")
+    names = [n.lower() for n in lines[0]]
+    rows = []
+    for k, ln in enumerate(lines[1:], 2):
+        if len(ln) != len(names):
+            raise MeasureError(f"{path}:{k}: {len(ln)} columns, header has {len(names)}")
+        try:
+            rows.append([float(x) for x in ln])
+        except ValueError:
+            raise MeasureError(f"{path}:{k}: not a number: {' '.join(ln)}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def load_params(path):
+    """A deck's own timing and settings, one `name value` line each (written with ngspice echo)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing parameter file {path}")
+    out = {}
+    with open(path) as f:
+        for k, ln in enumerate(f, 1):
+            parts = ln.split()
+            if not parts:
+                continue
+            if len(parts) != 2:
+                raise MeasureError(f"{path}:{k}: want `name value`")
+            try:
+                v = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{k}: not a number: {parts[1]}")
+            if not math.isfinite(v):
+                raise MeasureError(f"{path}:{k}: not finite")
+            out[parts[0].lower()] = v
+    if not out:
+        raise MeasureError(f"{path}: empty")
+    return out
+
+
+def need(params, *names):
+    missing = [n for n in names if n not in params]
+    if missing:
+        raise MeasureError("missing parameter(s): " + ", ".join(missing))
+    return [params[n] for n in names]
+
+
+def load_complex(path, names):
+    """A wrdata file of .ac vectors: frequency then, for each name, real and imaginary columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    rows = []
+    with open(path) as f:
+        for k, ln in enumerate(f, 1):
+            parts = ln.split()
+            if not parts:
+                continue
+            try:
+                vals = [float(x) for x in parts]
+            except ValueError:
+                if k == 1:
+                    continue  # the header line
+                raise MeasureError(f"{path}:{k}: not a number")
+            if len(vals) != 1 + 2 * len(names):
+                raise MeasureError(f"{path}:{k}: {len(vals)} columns, want {1 + 2 * len(names)}")
+            rows.append(vals)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: too few rows")
+    d = np.array(rows)
+    if not np.all(np.isfinite(d)):
+        raise MeasureError(f"{path}: a value is not finite")
+    out = {"frequency": d[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = d[:, 1 + 2 * i] + 1j * d[:, 2 + 2 * i]
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------
+# time-domain helpers
+def window_mean(t, y, t0, t1):
+    """Mean of y over [t0, t1], time-weighted (the transient's steps are not uniform)."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0:g}..{t1:g} s outside the run {t[0]:g}..{t[-1]:g} s")
+    tt = np.linspace(t0, t1, 401)
+    return float(np.mean(np.interp(tt, t, y)))
+
+
+def last_outside(t, y, lo, hi, t_from=None):
+    """The last time at which y lies outside [lo, hi] (interpolated at the band edge); t[0] if never,
+    t_from if given and y stays inside from there. A y still outside at the end is an error."""
+    inside = (y >= lo) & (y <= hi)
+    if not inside[-1]:
+        raise MeasureError("the signal is outside its band at the end of the run")
+    out = np.nonzero(~inside)[0]
+    if t_from is not None:
+        out = out[t[out] >= t_from]
+    if len(out) == 0:
+        return float(t[0] if t_from is None else t_from)
+    k = out[-1]
+    edge = hi if y[k] > hi else lo
+    # crossing between k and k+1
+    y0, y1 = y[k], y[k + 1]
+    frac = (edge - y0) / (y1 - y0) if y1 != y0 else 0.0
+    return float(t[k] + frac * (t[k + 1] - t[k]))
+
+
+def settle_time(t, y, final, rel=None, absol=None, t_from=None):
+    """Time from t_from (or the start) until y stays within rel*|final| or absol of final."""
+    tol = (abs(final) * rel) if rel is not None else absol
+    if tol is None or tol <= 0:
+        raise MeasureError("settle_time needs a positive tolerance")
+    start = t[0] if t_from is None else t_from
+    return last_outside(t, y, final - tol, final + tol, t_from) - start
+
+
+def thd_dbc(t, y, f0, ncycles, harmonics=10):
+    """THD of y over the last ncycles periods of f0, resampled uniformly, harmonics 2..harmonics."""
+    period = 1.0 / f0
+    t1 = t[-1]
+    t0 = t1 - ncycles * period
+    if t0 < t[0]:
+        raise MeasureError("the run is shorter than the THD window")
+    n = 64 * ncycles * 4
+    tt = t0 + (np.arange(n) + 0.5) * (t1 - t0) / n
+    yy = np.interp(tt, t, y)
+    spec = np.abs(np.fft.rfft(yy - yy.mean())) / n
+    fund = spec[ncycles]
+    if fund <= 0:
+        raise MeasureError("no fundamental")
+    harm = [spec[ncycles * h] for h in range(2, harmonics + 1)]
+    return 20 * math.log10(math.sqrt(sum(h * h for h in harm)) / fund)
+
+
+# ---------------------------------------------------------------------------------------------------
+# frequency-domain helpers
+def value_at(f, h, f0):
+    """Complex h at frequency f0, interpolated on log f (real and imaginary parts apart)."""
+    if not (f[0] <= f0 <= f[-1]):
+        raise MeasureError(f"{f0:g} Hz outside the sweep")
+    lf = np.log(f)
+    return complex(np.interp(math.log(f0), lf, h.real), np.interp(math.log(f0), lf, h.imag))
+
+
+def signed_gain(f, h, f0):
+    """|h| at f0 with the sign of its real part: an inverting amplifier reads negative."""
+    v = value_at(f, h, f0)
+    return abs(v) if v.real >= 0 else -abs(v)
+
+
+def bandwidth_3db(f, h, f_ref):
+    """First frequency above f_ref where |h| falls to |h(f_ref)|/sqrt(2), interpolated on log f."""
+    ref = abs(value_at(f, h, f_ref)) / math.sqrt(2)
+    m = np.abs(h)
+    above = np.nonzero((f > f_ref) & (m < ref))[0]
+    if len(above) == 0:
+        raise MeasureError("no -3 dB point inside the sweep")
+    k = above[0]
+    if k == 0:
+        raise MeasureError("-3 dB at the first point")
+    l0, l1 = math.log(f[k - 1]), math.log(f[k])
+    m0, m1 = 20 * math.log10(m[k - 1]), 20 * math.log10(m[k])
+    r = 20 * math.log10(ref)
+    return math.exp(l0 + (r - m0) / (m1 - m0) * (l1 - l0))
+
+
+def phase_margin(f, loop):
+    """Phase margin of a loop gain T(f) (positive and real at low frequency for negative feedback):
+    180 + phase(T) at the first frequency where |T| falls through 1, phase unwrapped from the lowest
+    frequency. Returns (crossover_hz, pm_deg)."""
+    if abs(loop[0]) <= 1:
+        raise MeasureError("loop gain below 1 at the lowest frequency")
+    if loop[0].real <= 0:
+        raise MeasureError("loop gain not positive at the lowest frequency (wrong sense)")
+    ph = np.unwrap(np.angle(loop))
+    m = np.abs(loop)
+    k = np.nonzero(m < 1)[0]
+    if len(k) == 0:
+        raise MeasureError("no unity-gain crossover inside the sweep")
+    k = k[0]
+    l0, l1 = math.log(f[k - 1]), math.log(f[k])
+    d0, d1 = math.log(m[k - 1]), math.log(m[k])
+    a = (0 - d0) / (d1 - d0)
+    fc = math.exp(l0 + a * (l1 - l0))
+    phc = ph[k - 1] + a * (ph[k] - ph[k - 1])
+    return fc, 180.0 + math.degrees(phc)
+
+
+def trim_figures(words, shifts_mv):
+    """Trim figures from the input-referred shift of each word against word 0:
+    pos (word +31), neg (word -32), and the largest and smallest step between adjacent words."""
+    words = list(words)
+    if sorted(words) != list(range(-32, 32)) or words != sorted(words):
+        raise MeasureError("trim needs the 64 words -32..31 in order")
+    s = np.asarray(shifts_mv, dtype=float)
+    steps = np.diff(s)
+    return {"pos_mv": float(s[words.index(31)]), "neg_mv": float(s[words.index(-32)]),
+            "step_max_mv": float(steps.max()), "step_min_mv": float(steps.min())}
+
+
+def worst_gain_error_pct(gains, nominals):
+    """Largest |gain/nominal - 1| in percent over the ranges; a negative (inverted) gain reads >= 100%."""
+    if len(gains) != len(nominals) or not gains:
+        raise MeasureError("one gain for each range")
+    return max(abs(g / n - 1.0) * 100.0 for g, n in zip(gains, nominals))
+
+
+def emit(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------------------------------
+# the benches' figures
+def post_top(d):
+    p = load_table(os.path.join(d, "top.dat"))
+    w = load_params(os.path.join(d, "top_win.txt"))  # the deck's own timing
+    t, vo, vc = p["time"], p["vod"], p["voc"]
+    gains = []
+    for tag in ("lo", "hi"):
+        vid, p0, p1, n0, n1 = need(w, f"vid_{tag}", f"{tag}_pos0", f"{tag}_pos1", f"{tag}_neg0", f"{tag}_neg1")
+        g = (window_mean(t, vo, p0, p1) - window_mean(t, vo, n0, n1)) / (2 * vid)
+        gains.append(g)
+        emit(f"gain_{tag}_vv", g)
+    emit("gain_err_pct", worst_gain_error_pct(gains, [2.0, 5.0]))
+    t_sw, t_end = need(w, "t_toggle", "t_cm_end")
+    cm_before = window_mean(t, vc, t_sw - 20e-9, t_sw - 2e-9)
+    cm_final = window_mean(t, vc, t_end - 20e-9, t_end)
+    emit("vocm_lo_v", cm_before)
+    emit("vocm_hi_v", cm_final)
+    sel = (t >= t_sw) & (t <= t_end)
+    emit("cm_kick_mv", 1e3 * float(np.max(np.abs(vc[sel] - cm_final))))
+    tr = settle_time(t[sel], vc[sel], cm_final, absol=10e-3, t_from=t_sw)
+    emit("cm_recovery_ns", tr * 1e9)
+
+
+def post_ac(d):
+    a = load_complex(os.path.join(d, "ac_lo.dat"), ["h"])
+    b = load_complex(os.path.join(d, "ac_hi.dat"), ["h"])
+    emit("gain_lo_vv", signed_gain(a["frequency"], a["h"], 10e6))
+    emit("gain_hi_vv", signed_gain(b["frequency"], b["h"], 10e6))
+    emit("bw_lo_mhz", bandwidth_3db(a["frequency"], a["h"], 10e6) / 1e6)
+    emit("bw_hi_mhz", bandwidth_3db(b["frequency"], b["h"], 10e6) / 1e6)
+
+
+def post_thd(d):
+    for tag in ("lo", "hi"):
+        p = load_table(os.path.join(d, f"thd_{tag}.dat"))
+        f0 = 50e6
+        emit(f"thd_{tag}_dbc", thd_dbc(p["time"], p["vod"], f0, 4))
+        emit(f"vpp_{tag}_v", float(np.ptp(p["vod"][p["time"] >= p["time"][-1] - 4 / f0])))
+
+
+def post_offset(d):
+    p = load_table(os.path.join(d, "offset.dat"))
+    w = load_params(os.path.join(d, "offset_win.txt"))
+    t, vo = p["time"], p["vod"]
+    z0, z1, s0, s1, vstep = need(w, "z0", "z1", "s0", "s1", "vstep")
+    v0 = window_mean(t, vo, z0, z1)
+    v1 = window_mean(t, vo, s0, s1)
+    g = (v1 - v0) / vstep
+    if g <= 0:
+        raise MeasureError("offset bench: the gain is not positive")
+    emit("gain_hi_vv", g)
+    # the input that nulls the output is -v0/g; the offset referred to the input is v0/g
+    emit("vos_hi_mv", 1e3 * v0 / g)
+
+
+def post_trim(d):
+    p = load_table(os.path.join(d, "trim.dat"))
+    w = load_params(os.path.join(d, "trim_win.txt"))
+    t, vo = p["time"], p["vod"]
+    tw, t0, g0a, g0b, vstep = need(w, "tword", "t0", "g0", "g1", "vstep")
+    vals = []
+    for c in range(64):
+        a = t0 + c * tw
+        vals.append(window_mean(t, vo, a + 0.6 * tw, a + 0.95 * tw))
+    vz = window_mean(t, vo, g0a + 0.6 * tw, g0a + 0.95 * tw)
+    vs = window_mean(t, vo, g0b + 0.6 * tw, g0b + 0.95 * tw)
+    g = (vs - vz) / vstep
+    if g <= 0:
+        raise MeasureError("trim bench: the gain is not positive")
+    words = list(range(-32, 32))
+    v0 = vals[words.index(0)]
+    shifts = [1e3 * (v - v0) / g for v in vals]
+    emit("gain_hi_vv", g)
+    for k, v in trim_figures(words, shifts).items():
+        emit(k, v)
+
+
+def post_cmfb(d):
+    for tag in ("lo", "hi"):
+        a = load_complex(os.path.join(d, f"cm_{tag}.dat"), ["t"])
+        fc, pm = phase_margin(a["frequency"], a["t"])
+        emit(f"fc_{tag}_mhz", fc / 1e6)
+        emit(f"pm_{tag}_deg", pm)
+
+
+def post_startup(d):
+    p = load_table(os.path.join(d, "startup.dat"))
+    w = load_params(os.path.join(d, "startup_win.txt"))
+    t, idd, vc = p["time"], p["idd"], p["voc"]
+    t_end = t[-1]
+    t_ramp_end, i_min, c_tol = need(w, "t_ramp", "idd_min", "cm_tol")
+    i_final = window_mean(t, idd, t_end - 0.5e-6, t_end)
+    c_final = window_mean(t, vc, t_end - 0.5e-6, t_end)
+    emit("idd_final_ma", i_final * 1e3)
+    emit("vocm_final_v", c_final)
+    # a bias that never started also sits still: it must be running, with the output CM at 0.60 V
+    if i_final < i_min or abs(c_final - 0.60) > c_tol:
+        emit("settle_us", 1e3)
+        return
+    ti = settle_time(t, idd, i_final, rel=0.02, t_from=t_ramp_end)
+    tc = settle_time(t, vc, c_final, absol=10e-3, t_from=t_ramp_end)
+    emit("settle_us", max(ti, tc) * 1e6)
+
+
+def post_idd(d):
+    p = load_table(os.path.join(d, "idd.dat"))
+    t = p["time"]
+    t1 = t[-1]
+    names = [n for n in p if n.startswith("i_")]
+    total = 0.0
+    for n in sorted(names):
+        v = window_mean(t, p[n], t1 - 50e-9, t1)
+        total += v
+        emit(n[2:] + "_ma", v * 1e3)
+    emit("idd_ma", total * 1e3)
+
+
+BENCHES = {"top": post_top, "ac": post_ac, "thd": post_thd, "offset": post_offset, "trim": post_trim,
+           "cmfb": post_cmfb, "startup": post_startup, "idd": post_idd}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: measure.py " + "|".join(sorted(BENCHES)), file=sys.stderr)
+        return 2
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](d)
+    except MeasureError as e:
+        print(f"measure error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,11 @@
+// one kit inverter: y = ~a
+module inv1(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  sg13g2_inv_1 _0_ (
+    .A(a),
+    .Y(y)
+  );
+endmodule

@@ -1,0 +1,382 @@
+"""Known-answer tests of the benches' measurement code (benches/post/measure.py, benches/fvs_loop.py).
+
+Each measurement meets a signal whose answer is known by construction, tight enough to catch a factor of
+2, a swapped edge or sign; where a figure picks a worst, unequal values are given in both orders; missing
+or garbled inputs must fail.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure as m  # noqa: E402
+import fvs_loop  # noqa: E402
+
+
+def write_table(path, names, cols):
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*cols):
+            f.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
+def write_complex(path, f, h):
+    with open(path, "w") as fh:
+        fh.write("frequency h h\n")
+        for fr, v in zip(f, h):
+            fh.write(f"{fr:.12e} {v.real:.12e} {v.imag:.12e}\n")
+
+
+def write_params(path, d):
+    with open(path, "w") as f:
+        for k, v in d.items():
+            f.write(f"{k} {v}\n")
+
+
+# --- readers -------------------------------------------------------------------------------------------
+def test_load_table_reads_columns(tmp_path):
+    p = tmp_path / "a.dat"
+    write_table(p, ["time", "vod"], [[0, 1, 2], [0.5, 0.25, -1]])
+    t = m.load_table(str(p))
+    assert list(t["vod"]) == [0.5, 0.25, -1]
+
+
+@pytest.mark.parametrize("text", ["time vod\n0 1\n1\n2 3\n", "time vod\n0 1\n1 x\n2 3\n", "time vod\n0 1\n", "",
+                                  "time vod\n0 1\n1 nan\n2 3\n"])
+def test_load_table_garbled_fails(tmp_path, text):
+    p = tmp_path / "g.dat"
+    p.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.load_table(str(p))
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.load_table(str(tmp_path / "none.dat"))
+    with pytest.raises(m.MeasureError):
+        m.load_params(str(tmp_path / "none.txt"))
+    with pytest.raises(m.MeasureError):
+        m.load_complex(str(tmp_path / "none.dat"), ["h"])
+
+
+def test_load_params_and_garbled(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("t0 2e-07\nvstep 0.01\n")
+    assert m.load_params(str(p)) == {"t0": 2e-07, "vstep": 0.01}
+    p.write_text("t0 abc\n")
+    with pytest.raises(m.MeasureError):
+        m.load_params(str(p))
+    p.write_text("t0\n")
+    with pytest.raises(m.MeasureError):
+        m.load_params(str(p))
+    with pytest.raises(m.MeasureError):
+        m.need({"a": 1.0}, "a", "b")
+
+
+def test_load_complex_column_count(tmp_path):
+    p = tmp_path / "c.dat"
+    p.write_text("frequency h h\n1 2 3\n2 2 3\n3 2\n")
+    with pytest.raises(m.MeasureError):
+        m.load_complex(str(p), ["h"])
+
+
+# --- time domain ---------------------------------------------------------------------------------------
+def test_window_mean_and_outside():
+    t = np.linspace(0, 10, 1001)
+    y = np.where(t < 5, 1.0, 3.0)
+    assert m.window_mean(t, y, 1, 4) == pytest.approx(1.0)
+    assert m.window_mean(t, y, 6, 9) == pytest.approx(3.0)
+    with pytest.raises(m.MeasureError):
+        m.window_mean(t, y, 9, 11)
+
+
+def test_settle_time_exponential():
+    tau = 1e-6
+    t = np.linspace(0, 20e-6, 20001)
+    y = 1.0 - np.exp(-t / tau)
+    # within 2% of 1.0 after tau*ln(50)
+    assert m.settle_time(t, y, 1.0, rel=0.02) == pytest.approx(tau * math.log(50), rel=1e-3)
+    # a falling approach gives the same time (edge not swapped)
+    assert m.settle_time(t, 2.0 - y, 1.0, rel=0.02) == pytest.approx(tau * math.log(50), rel=1e-3)
+    # counted from t_from
+    assert m.settle_time(t, y, 1.0, rel=0.02, t_from=1e-6) == pytest.approx(tau * math.log(50) - 1e-6, rel=1e-3)
+
+
+def test_settle_time_never_settles_fails():
+    t = np.linspace(0, 1, 101)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, t, 0.5, absol=0.01)
+
+
+def test_thd_known_harmonics():
+    f0 = 50e6
+    t = np.linspace(0, 8 / f0, 8001)
+    y = np.sin(2 * math.pi * f0 * t) + 0.01 * np.sin(2 * math.pi * 3 * f0 * t) + 0.005 * np.cos(2 * math.pi * 2 * f0 * t)
+    want = 20 * math.log10(math.hypot(0.01, 0.005))
+    assert m.thd_dbc(t, y, f0, 4) == pytest.approx(want, abs=0.05)
+    # twice the distortion is 6 dB more
+    y2 = np.sin(2 * math.pi * f0 * t) + 0.02 * np.sin(2 * math.pi * 3 * f0 * t) + 0.01 * np.cos(2 * math.pi * 2 * f0 * t)
+    assert m.thd_dbc(t, y2, f0, 4) == pytest.approx(want + 6.02, abs=0.05)
+
+
+def test_thd_window_longer_than_run_fails():
+    f0 = 50e6
+    t = np.linspace(0, 2 / f0, 201)
+    with pytest.raises(m.MeasureError):
+        m.thd_dbc(t, np.sin(2 * math.pi * f0 * t), f0, 4)
+
+
+# --- frequency domain ----------------------------------------------------------------------------------
+def one_pole(f, a0, fp):
+    return a0 / (1 + 1j * f / fp)
+
+
+def test_gain_and_bandwidth_one_pole():
+    f = np.logspace(6, 10, 400)
+    h = one_pole(f, 5.0, 500e6)
+    assert m.signed_gain(f, h, 10e6) == pytest.approx(5.0, rel=1e-3)
+    # the -3 dB point of a one-pole response referred to 10 MHz sits just above the pole
+    want = math.sqrt(500e6 ** 2 + 2 * 10e6 ** 2)
+    assert m.bandwidth_3db(f, h, 10e6) == pytest.approx(want, rel=2e-3)
+
+
+def test_signed_gain_inverting_reads_negative():
+    f = np.logspace(6, 10, 400)
+    assert m.signed_gain(f, -one_pole(f, 2.0, 1e9), 10e6) == pytest.approx(-2.0, rel=1e-3)
+
+
+def test_bandwidth_no_rolloff_fails():
+    f = np.logspace(6, 9, 100)
+    with pytest.raises(m.MeasureError):
+        m.bandwidth_3db(f, np.full(100, 2.0 + 0j), 10e6)
+
+
+def test_phase_margin_two_pole():
+    f = np.logspace(3, 11, 2000)
+    a0, p1, p2 = 1000.0, 1e5, 100e6
+    t = a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+    fc, pm = m.phase_margin(f, t)
+    # the crossover and the phase computed exactly from the same expression
+    w = np.abs(t)
+    k = np.argmin(abs(w - 1))
+    exact_pm = 180 + math.degrees(math.atan2(t[k].imag, t[k].real)) if t[k].imag < 0 else None
+    assert fc == pytest.approx(f[k], rel=0.01)
+    assert pm == pytest.approx(exact_pm, abs=0.3)
+    assert 40 < pm < 60
+
+
+def test_phase_margin_wrong_sense_and_no_crossover_fail():
+    f = np.logspace(3, 9, 200)
+    t = 100 / (1 + 1j * f / 1e5)
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(f, -t)
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(f, 1e9 * t)
+
+
+# --- figures that pick a worst -------------------------------------------------------------------------
+def test_worst_gain_error_both_orders():
+    assert m.worst_gain_error_pct([2.1, 5.0], [2.0, 5.0]) == pytest.approx(5.0)
+    assert m.worst_gain_error_pct([2.0, 5.5], [2.0, 5.0]) == pytest.approx(10.0)
+    assert m.worst_gain_error_pct([1.6, 5.25], [2.0, 5.0]) == pytest.approx(20.0)
+    assert m.worst_gain_error_pct([2.0, -5.0], [2.0, 5.0]) == pytest.approx(200.0)
+    assert m.worst_gain_error_pct([2.0, 2.5], [2.0, 5.0]) == pytest.approx(50.0)
+
+
+def test_trim_figures_known_staircase_and_worst_step_both_orders():
+    words = list(range(-32, 32))
+    step = 0.6
+    s = [step * (w) for w in words]
+    r = m.trim_figures(words, s)
+    assert r["pos_mv"] == pytest.approx(31 * step)
+    assert r["neg_mv"] == pytest.approx(-32 * step)
+    assert r["step_max_mv"] == pytest.approx(step)
+    assert r["step_min_mv"] == pytest.approx(step)
+    # a big step early and a small one late, then the other way round
+    s1 = list(s)
+    for k in range(words.index(-20), 64):
+        s1[k] += 0.5
+    for k in range(words.index(10), 64):
+        s1[k] -= 0.4
+    r1 = m.trim_figures(words, s1)
+    assert r1["step_max_mv"] == pytest.approx(1.1) and r1["step_min_mv"] == pytest.approx(0.2)
+    s2 = list(s)
+    for k in range(words.index(-20), 64):
+        s2[k] -= 0.4
+    for k in range(words.index(10), 64):
+        s2[k] += 0.5
+    r2 = m.trim_figures(words, s2)
+    assert r2["step_max_mv"] == pytest.approx(1.1) and r2["step_min_mv"] == pytest.approx(0.2)
+    # a reversed (wrong-sense) trim reads negative steps
+    r3 = m.trim_figures(words, [-v for v in s])
+    assert r3["step_min_mv"] < 0 and r3["pos_mv"] < 0
+
+
+def test_trim_figures_needs_all_words():
+    with pytest.raises(m.MeasureError):
+        m.trim_figures(list(range(-32, 31)), [0.0] * 63)
+
+
+# --- whole post scripts on synthetic runs -------------------------------------------------------------
+def test_post_top_known_gains(tmp_path, capsys):
+    t = np.linspace(0, 620e-9, 62001)
+    vod = np.zeros_like(t)
+    vod[(t >= 420e-9) & (t < 440e-9)] = 2.0 * 0.1 + 0.03
+    vod[(t >= 440e-9) & (t < 460e-9)] = -2.0 * 0.1 + 0.03
+    vod[(t >= 580e-9) & (t < 600e-9)] = 4.6 * 0.04 + 0.03
+    vod[(t >= 600e-9)] = -4.6 * 0.04 + 0.03
+    voc = np.full_like(t, 0.60)
+    voc[(t >= 470e-9) & (t < 500e-9)] = 0.65  # a 50 mV kick that recovers at 500 ns
+    write_table(tmp_path / "top.dat", ["time", "vod", "voc"], [t, vod, voc])
+    write_params(tmp_path / "top_win.txt", {"vid_lo": 0.1, "lo_pos0": 428e-9, "lo_pos1": 438e-9, "lo_neg0": 448e-9,
+                                            "lo_neg1": 458e-9, "vid_hi": 0.04, "hi_pos0": 588e-9, "hi_pos1": 598e-9,
+                                            "hi_neg0": 608e-9, "hi_neg1": 618e-9, "t_toggle": 470e-9, "t_cm_end": 620e-9})
+    m.post_top(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["gain_lo_vv"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(out["gain_hi_vv"]) == pytest.approx(4.6, rel=1e-3)
+    assert float(out["gain_err_pct"]) == pytest.approx(8.0, abs=0.05)
+    assert float(out["cm_kick_mv"]) == pytest.approx(50.0, abs=0.5)
+    assert float(out["cm_recovery_ns"]) == pytest.approx(30.0, abs=0.5)
+
+
+def test_post_top_inverted_fails_the_row(tmp_path, capsys):
+    t = np.linspace(0, 620e-9, 6201)
+    vod = np.zeros_like(t)
+    vod[(t >= 420e-9) & (t < 440e-9)] = -0.2
+    vod[(t >= 440e-9) & (t < 460e-9)] = 0.2
+    vod[(t >= 580e-9) & (t < 600e-9)] = -0.2
+    vod[(t >= 600e-9)] = 0.2
+    write_table(tmp_path / "top.dat", ["time", "vod", "voc"], [t, vod, np.full_like(t, 0.6)])
+    write_params(tmp_path / "top_win.txt", {"vid_lo": 0.1, "lo_pos0": 428e-9, "lo_pos1": 438e-9, "lo_neg0": 448e-9,
+                                            "lo_neg1": 458e-9, "vid_hi": 0.04, "hi_pos0": 588e-9, "hi_pos1": 598e-9,
+                                            "hi_neg0": 608e-9, "hi_neg1": 618e-9, "t_toggle": 470e-9, "t_cm_end": 620e-9})
+    m.post_top(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["gain_lo_vv"]) < 0
+    assert float(out["gain_err_pct"]) >= 100
+
+
+def test_post_top_missing_window_fails(tmp_path):
+    t = np.linspace(0, 620e-9, 101)
+    write_table(tmp_path / "top.dat", ["time", "vod", "voc"], [t, t * 0, t * 0 + 0.6])
+    write_params(tmp_path / "top_win.txt", {"vid_lo": 0.1})
+    with pytest.raises(m.MeasureError):
+        m.post_top(str(tmp_path))
+
+
+def startup_run(tmp_path, i_final, c_final, t_settle):
+    t = np.linspace(0, 15e-6, 15001)
+    idd = np.where(t < 10e-6 + t_settle, i_final * 0.5, i_final)
+    voc = np.where(t < 10e-6 + t_settle, 0.3, c_final)
+    write_table(tmp_path / "startup.dat", ["time", "idd", "voc"], [t, idd, voc])
+    write_params(tmp_path / "startup_win.txt", {"t_ramp": 10e-6, "idd_min": 2.5e-3, "cm_tol": 0.05})
+
+
+def test_post_startup_known_settle(tmp_path, capsys):
+    startup_run(tmp_path, 5e-3, 0.60, 1.0e-6)
+    m.post_startup(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["settle_us"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_post_startup_dead_bias_fails_the_row(tmp_path, capsys):
+    # a bias that never started: small, steady current; the output common mode far from 0.60 V
+    startup_run(tmp_path, 0.05e-3, 0.02, 0.0)
+    m.post_startup(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["settle_us"]) >= 1000
+    # running current but the output common mode off by 80 mV: also not a start-up
+    startup_run(tmp_path, 5e-3, 0.52, 0.0)
+    m.post_startup(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["settle_us"]) >= 1000
+
+
+def test_post_idd_sums_shares(tmp_path, capsys):
+    t = np.linspace(0, 250e-9, 251)
+    write_table(tmp_path / "idd.dat", ["time", "i_bias", "i_fvs", "i_load"],
+                [t, np.full_like(t, 0.2e-3), np.full_like(t, 0.6e-3), np.full_like(t, 3.7e-3)])
+    m.post_idd(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["idd_ma"]) == pytest.approx(4.5)
+    assert float(out["load_ma"]) == pytest.approx(3.7)
+
+
+def test_post_offset_known(tmp_path, capsys):
+    t = np.linspace(0, 300e-9, 3001)
+    g, vos = 5.0, 2e-3
+    vod = np.where(t < 150e-9, g * vos, g * (vos + 0.01))
+    write_table(tmp_path / "offset.dat", ["time", "vod"], [t, vod])
+    write_params(tmp_path / "offset_win.txt", {"z0": 100e-9, "z1": 140e-9, "s0": 250e-9, "s1": 290e-9, "vstep": 0.01})
+    m.post_offset(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["vos_hi_mv"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(out["gain_hi_vv"]) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_post_trim_known_staircase(tmp_path, capsys):
+    t0, tw, g, lsb = 200e-9, 15e-9, 5.0, 0.6e-3
+    t = np.linspace(0, t0 + 64 * tw, 40001)
+    vod = np.zeros_like(t)
+    vod[(t >= 130e-9) & (t < 160e-9)] = g * 0.01
+    for c in range(64):
+        w = c - 32
+        vod[(t >= t0 + c * tw) & (t < t0 + (c + 1) * tw)] = g * lsb * w
+    vod[t >= t0 + 64 * tw] = g * lsb * 31
+    write_table(tmp_path / "trim.dat", ["time", "vod"], [t, vod])
+    write_params(tmp_path / "trim_win.txt", {"t0": t0, "tword": tw, "g0": 70e-9, "g1": 130e-9, "vstep": 0.01})
+    m.post_trim(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["pos_mv"]) == pytest.approx(31 * 0.6, rel=1e-3)
+    assert float(out["neg_mv"]) == pytest.approx(-32 * 0.6, rel=1e-3)
+    assert float(out["step_max_mv"]) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_post_cmfb_known_margin(tmp_path, capsys):
+    f = np.logspace(4, 10, 600)
+    for tag, p2 in (("lo", 20e6), ("hi", 200e6)):
+        write_complex(tmp_path / f"cm_{tag}.dat", f, 300 / ((1 + 1j * f / 1e5) * (1 + 1j * f / p2)))
+    m.post_cmfb(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    assert float(out["pm_hi_deg"]) > float(out["pm_lo_deg"])
+
+
+def test_main_unknown_bench_and_missing_data(tmp_path, monkeypatch):
+    assert m.main(["measure.py", "nobench"]) == 2
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["measure.py", "ac"]) == 1
+
+
+# --- the fvs bench's netlist surgery -------------------------------------------------------------------
+FVS = """.subckt pga_fvs vdd vss inp inn ga_p gb_p ga_n gb_n ibp ibn
+XM1ap xap inp ga_p ga_p sg13_lv_pmos w=50u l=0.35u ng=10
+XM2ap ga_p xap vss vss sg13_lv_nmos w=2u l=0.25u ng=1
+XM2bp gb_p xbp vss vss sg13_lv_nmos w=1u l=0.25u ng=1
+.ends pga_fvs
+"""
+
+
+def test_fvs_broken_copy_moves_one_drain():
+    block = fvs_loop.subckt_block(FVS, "pga_fvs")
+    c = fvs_loop.broken_copy(block, "XM2bp", "gb_p")
+    assert "XM2bp d2 xbp vss vss" in c
+    assert "XM2ap ga_p xap vss vss" in c
+    assert ".subckt pga_fvs_lb" in c and c.strip().endswith(".ends pga_fvs_lb")
+    assert "Iinj vss gb_p" in c
+
+
+def test_fvs_broken_copy_refuses_wrong_node_or_missing_device():
+    block = fvs_loop.subckt_block(FVS, "pga_fvs")
+    with pytest.raises(m.MeasureError):
+        fvs_loop.broken_copy(block, "XM2bp", "ga_p")
+    with pytest.raises(m.MeasureError):
+        fvs_loop.broken_copy(block, "XM2bn", "gb_n")
+    with pytest.raises(m.MeasureError):
+        fvs_loop.subckt_block("* nothing\n", "pga_fvs")
