@@ -13,7 +13,7 @@ CORNER ?= tt
 
 include mk/logic.mk
 
-.PHONY: sim test signoff runs bench dr1 dr3 dr9 clean
+.PHONY: sim test signoff runs bench dr1 dr3 dr9 offset-corners dac-carry clean
 
 sim: logic
 	$(SIGNOFF) sim signoff/pga.toml top --corner tt
@@ -28,7 +28,7 @@ signoff: logic
 	$(SIGNOFF) run signoff/pga.toml
 
 # design-review runs (make targets whose results are recorded, failures too)
-runs: dr1 dr3 dr9
+runs: dr1 dr3 dr9 offset-corners dac-carry
 
 dr1:
 	@mkdir -p docs/runs
@@ -41,6 +41,14 @@ dr3: logic
 dr9: logic
 	@mkdir -p docs/runs
 	$(PYTHON) scripts/run_deck.py benches/runs/open_pins.sp --corner tt > docs/runs/dr9_open_pins.txt
+
+offset-corners: logic
+	@mkdir -p docs/runs
+	$(PYTHON) scripts/offset_corners.py > docs/runs/offset_corners.txt
+
+dac-carry:
+	@mkdir -p docs/runs
+	$(PYTHON) scripts/dac_carry_mismatch.py > docs/runs/dac_carry_mismatch.txt
 
 clean:
 	rm -rf build

@@ -41,8 +41,8 @@ let m_quad_v = min(min(mq1,mq2),min(mq3,mq4))
 let mc1 = abs(@n.xdut.xload.xmcp.nsg13_lv_pmos[vds])-abs(@n.xdut.xload.xmcp.nsg13_lv_pmos[vdss])
 let mc2 = abs(@n.xdut.xload.xmcn.nsg13_lv_pmos[vds])-abs(@n.xdut.xload.xmcn.nsg13_lv_pmos[vdss])
 let m_fold_casc_v = min(mc1,mc2)
-let ms1 = abs(@n.xdut.xload.xmstp.nsg13_lv_pmos[vds])-abs(@n.xdut.xload.xmstp.nsg13_lv_pmos[vdss])
-let ms2 = abs(@n.xdut.xload.xmstn.nsg13_lv_pmos[vds])-abs(@n.xdut.xload.xmstn.nsg13_lv_pmos[vdss])
+let ms1 = abs(@n.xdut.xload.xmsp.nsg13_lv_pmos[vds])-abs(@n.xdut.xload.xmsp.nsg13_lv_pmos[vdss])
+let ms2 = abs(@n.xdut.xload.xmsn.nsg13_lv_pmos[vds])-abs(@n.xdut.xload.xmsn.nsg13_lv_pmos[vdss])
 let m_fold_src_v = min(ms1,ms2)
 let mk1 = @n.xdut.xload.xmop.nsg13_lv_nmos[vds]-@n.xdut.xload.xmop.nsg13_lv_nmos[vdss]
 let mk2 = @n.xdut.xload.xmon.nsg13_lv_nmos[vds]-@n.xdut.xload.xmon.nsg13_lv_nmos[vdss]

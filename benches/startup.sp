@@ -2,7 +2,8 @@
 * word 0, low range; 15 us in all. benches/post/measure.py startup: settle_us is the time after the ramp
 * until the supply current is within 2% and the output common mode within 10 mV of their final values;
 * a bias that stayed in its zero-current state would also sit still, so the final supply current must be
-* that of a running pga (above idd_min) and the final output common mode within cm_tol of 0.60 V, or
+* that of a running pga (above idd_min) and the final output common mode within cm_tol (20 mV, the
+* tolerance of DR-10) of 0.60 V, or
 * settle_us reads 1000.
 .include cells/pga_top.spice
 .include benches/lib/outload.spice
@@ -28,6 +29,6 @@ let voc = (v(outp)+v(outn))/2
 wrdata startup.dat idd voc
 echo "t_ramp 10e-6" > startup_win.txt
 echo "idd_min 2.5e-3" >> startup_win.txt
-echo "cm_tol 0.05" >> startup_win.txt
+echo "cm_tol 0.02" >> startup_win.txt
 .endc
 .end

@@ -1,16 +1,20 @@
 * pga_bias -- bias of the whole pga IP (IHP SG13G2, sg13_lv devices, 1.14-1.26 V, -40..85 C)
 *
 * Outputs (current at tt, 1.20 V, 27 C; the law each follows):
-*   isk_fvs isk_load isk_cas isk_cmfb  cascoded NMOS sinks, 10 uA, constant gm: ~ 1/(beta_n*R_B^2).
+*   isk_fvs isk_cas isk_cmfb           cascoded NMOS sinks, 10 uA, constant gm: ~ 1/(beta_n*R_B^2).
 *                                      Consumer: a diode-connected PMOS to vdd (node 0.4..0.75 V).
 *                                      Within 1 % of the current at 0.55 V from 0.35 V to vdd-0.3 V.
-*   isrc_fvs isrc_load isrc_cmfb       cascoded PMOS sources, 10 uA, constant gm as above.
+*   isrc_fvs isrc_cmfb                 cascoded PMOS sources, 10 uA, constant gm as above.
 *                                      Consumer: a diode-connected NMOS to vss (node 0.35..0.75 V).
 *                                      Within 1 % from 0 to 0.8 V at vdd = 1.14 V.
 *   itail                              cascoded PMOS source, 22 uA, constant overdrive (DR-1): the
 *                                      drain current of a replica of one quad device whose gate sits
 *                                      u0 = 0.20 V (an rppd ratio) above a threshold reference.
 *                                      Consumer: the quad's NMOS tail-mirror diode (node 0.35..0.75 V).
+*   itailp                             the same current as a cascoded NMOS SINK, for pga_load's PMOS
+*                                      source diode (fold sources: half the tail plus the fold current).
+*   itailn                             the same current as a cascoded PMOS SOURCE, for pga_load's NMOS
+*                                      sink diode (output sinks).
 *
 * Core: NMOS beta multiplier. M1 (diode) and M2 (4 units of M1, rppd R_B in its source) carry equal
 * currents forced by the PMOS mirror M3/M4, so Vgs1 - Vgs2 = I_B*R_B and, in square law,
@@ -33,14 +37,14 @@
 * The ratio is set by rppd segments; the supply, threshold and d terms were balanced on the five
 * corners (at ss_cold the low supply and low d against the high V_T): u0 = 0.196..0.206 V. The
 * single string vdd - R - g - R - vt (u0 = r*(vdd - V_T)) spread 0.175..0.222 V on the same corners.
-* Mr is a 1:24 replica of one quad device (W = 36u, L = 0.35u); its drain current, which follows
-* beta_n at a fixed overdrive, is mirrored out 1:1 as itail.
+* Mr is a 1:21.3 replica of one quad device (W = 32u, L = 0.35u); its drain current, which follows
+* beta_n at a fixed overdrive, is mirrored out 1:1 as itail, itailp and itailn.
 *
 * Figures in these comments: this schematic, kit models, operating points and transients at the
 * five corners (tt, ss_cold, fs_hot, sf_hot, ff_cold) with the consumer diodes as loads; block alone
 * in benches/bias_check.sp. No layout has been drawn.
 
-.subckt pga_bias vdd vss isk_fvs isk_load isk_cas isk_cmfb isrc_fvs isrc_load isrc_cmfb itail itailp
+.subckt pga_bias vdd vss isk_fvs isk_cas isk_cmfb isrc_fvs isrc_cmfb itail itailp itailn
 
 * ---- beta multiplier (constant gm) ----
 * M1: unit of the 1:4 pair. W/L = 1.5 puts Vgs - Vth at 0.19 V at tt and 0.13 V at ss_cold and
@@ -92,8 +96,6 @@ XMcn vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 * sinks: copies of Mnr/Mnrc (1:1, 10 uA at tt)
 XMk1  k1 ng vss vss sg13_lv_nmos w=20u l=2u ng=4
 XMk1c isk_fvs vcn k1 vss sg13_lv_nmos w=10u l=0.5u ng=2
-XMk2  k2 ng vss vss sg13_lv_nmos w=20u l=2u ng=4
-XMk2c isk_load vcn k2 vss sg13_lv_nmos w=10u l=0.5u ng=2
 XMk3  k3 ng vss vss sg13_lv_nmos w=20u l=2u ng=4
 XMk3c isk_cas vcn k3 vss sg13_lv_nmos w=10u l=0.5u ng=2
 XMk4  k4 ng vss vss sg13_lv_nmos w=20u l=2u ng=4
@@ -117,8 +119,6 @@ XMcp vcp vcp vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1
 * sources: copies of Mpr/Mprc (1:1, 10 uA at tt)
 XMp1  p1 pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XMp1c isrc_fvs vcp p1 vdd sg13_lv_pmos w=32u l=0.5u ng=4
-XMp2  p2 pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-XMp2c isrc_load vcp p2 vdd sg13_lv_pmos w=32u l=0.5u ng=4
 XMp3  p3 pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XMp3c isrc_cmfb vcp p3 vdd sg13_lv_pmos w=32u l=0.5u ng=4
 
@@ -163,6 +163,10 @@ XMqrc tq vcn qrd vss sg13_lv_nmos w=20u l=0.5u ng=4
 XMqr  qrd tq vss vss sg13_lv_nmos w=40u l=2u ng=8
 XMqs  qsd tq vss vss sg13_lv_nmos w=40u l=2u ng=8
 XMqsc itailp vcn qsd vss sg13_lv_nmos w=20u l=0.5u ng=4
+* itailn: the same current again as a SOURCE, into pga_load's NMOS sink diode (ibn): the output sinks
+* follow the fold current, which follows the tail, so the CMFB's steered part only trims what is left.
+XMno  nd pt vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+XMnoc itailn vcp nd vdd sg13_lv_pmos w=96u l=0.5u ng=8
 * Wire loads of the output nets (bias routes to the other blocks) are placed in pga_top with the other
 * inter-block nets.
 .ends pga_bias

@@ -30,7 +30,8 @@ XMna da vcn na vss sg13_lv_nmos w=2u l=0.25u ng=1
 XMnb vctl vcn nb vss sg13_lv_nmos w=2u l=0.25u ng=1
 XMla da da vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMlb vctl da vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-* --- compensation: MIM 1 pF with a series rppd ---
-XCc vz vss cap_cmim w=26u l=26u
+* --- compensation: MIM ~1.95 pF (36u x 36u) with a series rppd (~5.2 kOhm): crossover ~19 MHz, below the
+* output common-mode pole; PM 61-70 deg over the corners (cmfb bench, Middlebrook's two injections) ---
+XCc vz vss cap_cmim w=36u l=36u
 XRz vctl vz vss rppd w=0.5u l=10u b=0
 .ends pga_cmfb

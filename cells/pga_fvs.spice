@@ -13,15 +13,17 @@
 * --- bias diodes ---
 * PMOS unit: W/L = 3.2u/0.25u carries 10 uA at ~0.15 V overdrive, so the top sources keep saturation with 0.18 V
 XMdp ibp ibp vdd vdd sg13_lv_pmos w=3.2u l=0.25u ng=1
-* NMOS unit: W/L = 1.75u/0.5u at 10 uA, ~0.15 V overdrive; long L for output resistance at x
-XMdn ibn ibn vss vss sg13_lv_nmos w=1.75u l=0.5u ng=1
+* NMOS unit: W/L = 1.75u/2u at 10 uA, ~0.3 V overdrive: the I1 sinks set each follower's Vsg, and a sink's
+* current error moves it by (ov1/2)*dI/I (x1.5 at the input for B), so the sinks run at a high overdrive (low
+* gm/I) with a long L (the kit's 2 nm sigma of L is 0.1 %) and 35 um^2 for B's (sigmaVt 0.66 mV)
+XMdn ibn ibn vss vss sg13_lv_nmos w=1.75u l=2u ng=1
 * --- inp side ---
 * follower A: W/L = 50u/0.35u at 50 uA -> overdrive ~0.1 V (strong inversion kept, DR-7); area 17.5 um^2 for matching
 XM1ap xap inp ga_p ga_p sg13_lv_pmos w=50u l=0.35u ng=10
 * top source: 12 units = 120 uA (I1 50 uA + shunt 70 uA)
 XMtap ga_p ibp vdd vdd sg13_lv_pmos w=32u l=0.25u ng=10
 * I1 sink: 5 units = 50 uA
-XMsap xap ibn vss vss sg13_lv_nmos w=8.75u l=0.5u ng=5
+XMsap xap ibn vss vss sg13_lv_nmos w=8.75u l=2u ng=5
 * shunt: 70 uA at x ~0.5 V
 XM2ap ga_p xap vss vss sg13_lv_nmos w=2u l=0.25u ng=1
 * follower B: W/L = 16u/0.5u at 100 uA -> overdrive ~0.3 V; area 8 um^2 for matching (B maps 1.7:1 to the input)
@@ -29,19 +31,19 @@ XM1bp xbp inp gb_p gb_p sg13_lv_pmos w=16u l=0.5u ng=4
 * top source: 17 units = 170 uA
 XMtbp gb_p ibp vdd vdd sg13_lv_pmos w=48u l=0.25u ng=15
 * I1 sink: 10 units = 100 uA
-XMsbp xbp ibn vss vss sg13_lv_nmos w=17.5u l=0.5u ng=10
-XM2bp gb_p xbp vss vss sg13_lv_nmos w=1u l=0.25u ng=1
+XMsbp xbp ibn vss vss sg13_lv_nmos w=17.5u l=2u ng=10
+XM2bp gb_p xbp vss vss sg13_lv_nmos w=0.75u l=0.25u ng=1
 * --- inn side: matched copies, separate instances ---
 XM1an xan inn ga_n ga_n sg13_lv_pmos w=50u l=0.35u ng=10
 XMtan ga_n ibp vdd vdd sg13_lv_pmos w=32u l=0.25u ng=10
-XMsan xan ibn vss vss sg13_lv_nmos w=8.75u l=0.5u ng=5
+XMsan xan ibn vss vss sg13_lv_nmos w=8.75u l=2u ng=5
 XM2an ga_n xan vss vss sg13_lv_nmos w=2u l=0.25u ng=1
 XM1bn xbn inn gb_n gb_n sg13_lv_pmos w=16u l=0.5u ng=4
 XMtbn gb_n ibp vdd vdd sg13_lv_pmos w=48u l=0.25u ng=15
-XMsbn xbn ibn vss vss sg13_lv_nmos w=17.5u l=0.5u ng=10
-XM2bn gb_n xbn vss vss sg13_lv_nmos w=1u l=0.25u ng=1
+XMsbn xbn ibn vss vss sg13_lv_nmos w=17.5u l=2u ng=10
+XM2bn gb_n xbn vss vss sg13_lv_nmos w=0.75u l=0.25u ng=1
 * --- loop compensation: MIM 12.8u x 12.8u (~250 fF) at each x sets the local loop's dominant pole; loop
 * broken at the shunt's drain (fvs bench), tt: follower B crossover ~230 MHz, PM ~83 deg; A ~300 MHz, ~67 deg ---
-XCxap xap vss cap_cmim w=7u l=7u
-XCxan xan vss cap_cmim w=7u l=7u
+XCxap xap vss cap_cmim w=8.5u l=8.5u
+XCxan xan vss cap_cmim w=8.5u l=8.5u
 .ends pga_fvs

@@ -6,10 +6,10 @@
 * (2-10 fF each, by the expected route length); a drawn block loses them once its extraction is simulated.
 .subckt pga_top vdd vss inp inn outp outn iref rng trim0 trim1 trim2 trim3 trim4 trim5
 * --- blocks ---
-Xbias vdd vss b_skfvs b_skload b_skcas b_skcmfb b_srfvs b_srload b_srcmfb b_tail b_tailp pga_bias
+Xbias vdd vss b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn pga_bias
 Xfvs vdd vss inp inn ga_p gb_p ga_n gb_n b_skfvs b_srfvs pga_fvs
 Xquad ga_p gb_p ga_n gb_n fp fn vss b_tail pga_quad
-Xload vdd vss fp fn outp outn vctl sel sel_b b_skload b_srload b_skcas b_tailp pga_load
+Xload vdd vss fp fn outp outn vctl sel sel_b b_tailn b_skcas b_tailp pga_load
 Xcmfb vdd vss outp outn inp inn vctl b_skcmfb b_srcmfb pga_cmfb
 Xdac vdd vss iref outp outn d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 pga_trimdac
 Xctrl trim0 trim1 trim2 trim3 trim4 trim5 rng d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 sel sel_b vdd vss pga_ctrl
@@ -32,11 +32,10 @@ XWsel sel vss cparasitic c=5f
 XWselb sel_b vss cparasitic c=5f
 * bias lines from pga_bias to each block (~100-200 um, low current)
 XWb1 b_skfvs vss cparasitic c=10f
-XWb2 b_skload vss cparasitic c=10f
+XWb2 b_tailn vss cparasitic c=10f
 XWb3 b_skcas vss cparasitic c=10f
 XWb4 b_skcmfb vss cparasitic c=10f
 XWb5 b_srfvs vss cparasitic c=10f
-XWb6 b_srload vss cparasitic c=10f
 XWb7 b_srcmfb vss cparasitic c=10f
 XWb8 b_tail vss cparasitic c=10f
 XWb9 b_tailp vss cparasitic c=10f

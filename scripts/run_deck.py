@@ -6,7 +6,8 @@ The deck is plain ngspice, as the benches are, with its .include lines relative 
 This script puts in front of it what the sign-off tool would: the kit's model libraries of the corner (the
 mismatch ones with --seed), the temperature, the vdd parameter, every leaf cell of cells/ and the kit's
 standard cells; it runs ngspice in build/runs/DECK-CORNER[-sN]/ and prints the lines `name = value` that
-the deck printed. A failed run (ngspice's exit, an `Error` line, no figure) exits non-zero.
+the deck printed. A failed run (ngspice's exit, an `Error` line, no figure where figures are wanted) exits
+non-zero.
 The corners are read from signoff/pga.limits.toml, the locked limits file.
 """
 import argparse
@@ -45,7 +46,7 @@ def header(c, seed, cells_dir=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, corner, seed=0, params=(), cells_dir=None):
+def run(deck, corner, seed=0, params=(), cells_dir=None, figures=True):
     c = corners()[corner]
     name = os.path.splitext(os.path.basename(deck))[0] + f"-{corner}" + (f"-s{seed}" if seed else "")
     folder = os.path.join(ROOT, "build", "runs", name)
@@ -66,10 +67,10 @@ def run(deck, corner, seed=0, params=(), cells_dir=None):
     log = done.stdout + done.stderr
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write(log)
-    figures = re.findall(r"(?m)^(\w+)\s+=\s+(-?[\d.]+(?:[eE][-+]?\d+)?)\s*$", log)
-    if done.returncode != 0 or re.search(r"(?m)^Error\b", log) or not figures:
+    found = re.findall(r"(?m)^(\w+)\s+=\s+(-?[\d.]+(?:[eE][-+]?\d+)?)\s*$", log)
+    if done.returncode != 0 or re.search(r"(?m)^Error\b", log) or (figures and not found):
         raise RuntimeError(f"{deck} at {corner}: ngspice failed or printed no figure; see {folder}/run.log")
-    return {k: float(v) for k, v in figures}, folder
+    return {k: float(v) for k, v in found}, folder
 
 
 def main():

@@ -339,13 +339,50 @@ def test_post_trim_known_staircase(tmp_path, capsys):
     assert float(out["step_max_mv"]) == pytest.approx(0.6, rel=1e-3)
 
 
-def test_post_cmfb_known_margin(tmp_path, capsys):
+def test_post_cmfb_known_margin_both_ranges(tmp_path, capsys):
+    # an ideal voltage-source driver (no current through the series source but the injected one's share)
     f = np.logspace(4, 10, 600)
-    for tag, p2 in (("lo", 20e6), ("hi", 200e6)):
-        write_complex(tmp_path / f"cm_{tag}.dat", f, 300 / ((1 + 1j * f / 1e5) * (1 + 1j * f / p2)))
+    for k, p2 in ((0, 20e6), (1, 200e6)):
+        t = 300 / ((1 + 1j * f / 1e5) * (1 + 1j * f / p2))
+        write_complex(tmp_path / f"cm_v{k}.dat", f, t)
+        write_complex(tmp_path / f"cm_i{k}.dat", f, np.full_like(t, -1e-12))
     m.post_cmfb(str(tmp_path))
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
     assert float(out["pm_hi_deg"]) > float(out["pm_lo_deg"])
+
+
+def test_middlebrook_recovers_loaded_loop_gain():
+    # driver: open-circuit voltage -A*v_load, source impedance Zs; load impedance Zl; true T = A*Zl/(Zs+Zl)
+    f = np.logspace(4, 10, 300)
+    s = 2j * np.pi * f
+    a = 300 / (1 + s / (2 * np.pi * 1e5))
+    zs = 5e3 / (1 + s * 5e3 * 2e-12)
+    zl = 1 / (s * 1e-12)
+    true_t = a * zl / (zs + zl)
+    tv = a + zs / zl
+    # with a unit current into the driver side: I (load side to driver side) = -Zs/(Zs + (1+A) Zl)
+    i_series = -zs / (zs + (1 + a) * zl)
+    np.testing.assert_allclose(m.middlebrook(tv, i_series), true_t, rtol=1e-9)
+    # the voltage injection alone is not the loop gain where the load is not light
+    assert abs(tv[-1] / true_t[-1]) > 2
+
+
+def test_post_cmfb_reads_both_injections(tmp_path, capsys):
+    f = np.logspace(4, 10, 600)
+    s = 2j * np.pi * f
+    a = 300 / ((1 + s / (2 * np.pi * 1e5)) * (1 + s / (2 * np.pi * 30e6)))
+    zs, zl = 1e3 + 0 * s, 1 / (s * 1e-12)
+    for k in (0, 1):
+        write_complex(tmp_path / f"cm_v{k}.dat", f, a + zs / zl)
+        write_complex(tmp_path / f"cm_i{k}.dat", f, -zs / (zs + (1 + a) * zl))
+    m.post_cmfb(str(tmp_path))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
+    fc, pm = m.phase_margin(f, a * zl / (zs + zl))
+    assert float(out["pm_lo_deg"]) == pytest.approx(pm, abs=0.01)
+    assert float(out["fc_hi_mhz"]) == pytest.approx(fc / 1e6, rel=1e-4)
+    (tmp_path / "cm_i1.dat").unlink()
+    with pytest.raises(m.MeasureError):
+        m.post_cmfb(str(tmp_path))
 
 
 def test_main_unknown_bench_and_missing_data(tmp_path, monkeypatch):

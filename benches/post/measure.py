@@ -319,10 +319,21 @@ def post_trim(d):
         emit(k, v)
 
 
+def middlebrook(tv, i_series):
+    """Loop gain from Middlebrook's two injections at one break: tv = -v(driver side)/v(load side) with a
+    series voltage; i_series = the current through the (0 V) series source, load side to driver side,
+    for a unit current injected into the driver side. T_i = -(I + 1)/I; T = (T_v T_i - 1)/(T_v + T_i + 2)."""
+    ti = -(i_series + 1.0) / i_series
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
 def post_cmfb(d):
-    for tag in ("lo", "hi"):
-        a = load_complex(os.path.join(d, f"cm_{tag}.dat"), ["t"])
-        fc, pm = phase_margin(a["frequency"], a["t"])
+    for k, tag in ((0, "lo"), (1, "hi")):
+        a = load_complex(os.path.join(d, f"cm_v{k}.dat"), ["tv"])
+        b = load_complex(os.path.join(d, f"cm_i{k}.dat"), ["ii"])
+        if len(a["frequency"]) != len(b["frequency"]) or not np.allclose(a["frequency"], b["frequency"]):
+            raise MeasureError("the two injections' sweeps differ")
+        fc, pm = phase_margin(a["frequency"], middlebrook(a["tv"], b["ii"]))
         emit(f"fc_{tag}_mhz", fc / 1e6)
         emit(f"pm_{tag}_deg", pm)
 

@@ -1,0 +1,82 @@
+# Design notes
+
+Each design failure met while building the pga, with its cause and its fix. Figures are from the
+schematic (kit models, no layout) at the corner named; "run" names the deck or command that made them.
+
+## Core (pga_fvs, pga_quad, pga_load, pga_cmfb)
+
+1. **Output common mode at 0 V on the first operating point.** Cause: the fold cascodes' gates were drawn
+   on a net (`vbc`) that nothing drove; the cascode-bias string ended on another node. Fix: the gates sit on
+   the string's node `ibc`.
+2. **Fold current a difference of unrelated currents.** The PMOS sources at fp/fn carried a constant-gm
+   current while the quad's tail follows a constant overdrive, so the fold current (sources less half the
+   tail) was 0.24 mA at ss_cold and 1.0 mA at sf_hot (opdump run at the five corners). Fix: pga_bias gives
+   the tail's own reference current as a sink (`itailp`) and a source (`itailn`); the PMOS sources mirror it
+   (0.7 x the tail: half the tail plus a 0.2 x fold current) and so do the output sinks. Fold current after:
+   0.47 mA (fs_hot) to 0.97 mA (ff_cold), 0.61 mA at tt.
+3. **PMOS source mirror 10 % low.** The sources sit at Vsd 0.3 V against the diode's 0.52 V (channel-length
+   modulation at L = 0.2 um), and the outputs fell to 0.52 V with vctl at its floor. Fix: ratios raised to
+   the simulated value; the CMFB's steered part (about 40 % of the sinks) takes up the rest.
+4. **Gain 20 % low: output resistance.** Uncascoded NMOS sinks (L = 0.5 um) had r_o of about 5 kOhm in
+   parallel with R_half = 1.3 kOhm (operating-point gds, tt). Fix: L = 1 um sinks with NMOS cascodes.
+5. **Cascoded sinks in triode.** The cascode gate came from a 0.6u/1u diode at 10 uA (0.58 V), leaving the
+   sinks' drains at 0.03 V. Fix: a weaker diode (0.4u/1.5u), 0.71 V, sinks' drains at 0.13 V.
+6. **Fold cascode output resistance.** At L = 0.13 um the cascode's intrinsic gain (about 9) left about
+   6.7 kOhm at the outputs. Fix: L = 0.15 um (48u), and the output loads recalculated.
+7. **Fold-node headroom moved with mobility.** fp = vdd - I*R_c with a constant-gm I put the sources' Vsd
+   at 0.16 V (ss_cold) and 0.33 V (fs_hot) while their overdrive, which follows the tail, hardly moves.
+   Fix: I_c is half constant-gm (~1/(beta*R)) and half a copy of the tail reference (~beta*R); the drop is
+   now 0.20 to 0.28 V over the corners.
+8. **THD in the low range.** With 0.45 mA of fold current against a 0.34 mA peak signal current the fold
+   cascode nearly cut off at the peak: -36.8 dBc at tt (in-circuit 50 MHz transient). Fix: fold current
+   0.6 mA and more (item 2): -38.2 dBc. The quad alone gives about -42.5 dBc at this tail and Vb
+   (scripts/quad_thd_sweep.py); the limit is the quad's linear range at the low-range peak (DR-1), still
+   open (signoff/pending).
+9. **Follower loops unstable.** The super source followers' local loops crossed at 1.2 GHz with 23 deg (A)
+   and 39 deg (B) of margin (loop broken at the shunt's drain, tt). A 250 fF MIM at each x node gave 67/83
+   deg but the low-range bandwidth fell to 567 MHz: above the loop's crossover a follower is a plain source
+   follower, pole gm1/C_load, and follower B's gm1 is low (0.3 V overdrive). Fix: weaker shunts and less
+   shunt current (50 uA): A 2u/0.25u with a 75 fF MIM at x, B 0.75u/0.25u with none. fvs bench at tt:
+   60 deg (A), 58.5 deg (B), low-range bandwidth 1.0 GHz.
+10. **Follower A near triode.** A 1u shunt at 50 uA sits at Vgs 0.62 V, leaving M1A 0.14 V of Vsd (THD of
+    the follower 1.3 %). Fix: A's shunt 2u (x at 0.53 V).
+11. **CMFB margin.** First compensation (1 pF MIM on vctl, series rppd of 2.1 kOhm) gave 55 deg at a
+    14 MHz crossover (cmfb bench, tt). Fix: the series rppd at 10u/0.5u (5.2 kOhm) puts the zero below the
+    output common-mode pole: 73 deg.
+12. **Offset: the kit's mismatch of L.** The first cut read 7.7 mV sigma (30 seeds, tt) against the 3.8 mV
+    that the area (Pelgrom) budget gave. The kit's mismatch library also draws L with a 2 nm sigma and W
+    with 4 nm on every device: 0.8 % of current at L = 0.25 um. The per-device run (make dr3) showed the
+    followers' current sinks (2.8 mV each for B: an I1 error moves Vsg by (ov/2)*dI/I), the fold sources'
+    L term (1.6 mV each) and the quad (2.0 mV each for M1/M3) on top. Fix: follower sinks at L = 2 um and
+    0.3 V overdrive, fold sources at L = 0.35 um: 5.4 mV sigma (30 seeds, tt). The quad's area is held by
+    the followers' bandwidth (a 41u/0.45u quad dropped the low-range bandwidth to 923 MHz); still open.
+13. **Follower B loop after the sink change.** The L = 2 um sinks raised r_x and the loop's crossover to
+    830 MHz (50 deg). A MIM at x cost the bandwidth again (item 9). Fix: B's shunt from 1u to 0.75u.
+
+## Benches
+
+14. **The top bench sampled a pga that had not started.** On a 100 ns supply ramp the beta multiplier takes
+    0.3-0.5 us to start (block runs); gains read 1.07 V/V with the outputs still rising. Fix: the signal
+    starts at 1.5 us.
+15. **THD at the wrong amplitude.** The amplitude from the small-signal gain gave 570 mVpp at the output
+    (compression). Fix: one correction from a first transient; 596-599 mVpp analysed.
+16. **ngspice control language.** `reset` deletes vectors, so values carried across runs go through `set`
+    variables; `wrdata` writes a header only with `wr_vecnames` and one scale with `wr_singlescale`.
+
+## Blocks by helpers (their runs in the block's file or check deck)
+
+17. **pga_bias, u0 at ss_cold.** A single rppd string (u0 = r*(vdd - V_T)) lost 16 % at ss_cold. Fix: a
+    three-node rppd network with a stacked-diode node: u0 = 0.196..0.206 V over the corners.
+18. **pga_bias, start-up sense leaked.** The first sense stack drew 234 nA at ff_cold (3 % of I_B). Fix: a
+    weak, threshold-gated pull-down of two 0.15u/10u devices: 13-30 nA.
+19. **pga_bias, tail mirror below saturation at cold** (25-32 uA there). Fix: wider mirror and cascode,
+    narrower cascode-gate diode.
+20. **pga_trimdac, capacitance and saturation.** The first unit (0.8u/14u, switches up to 2 um) gave
+    11.4 fF per output and no saturation margin at ss, 85 C. Fix: unit 1.0u/12u, switches at half width.
+    No cascode fits under the 0.45 V trough; the DAC's capacitance exceeds 10 fF at ff_cold (12-23 fF).
+21. **pga_ctrl, buffers on aliases.** Buffering straight after ABC gave 28 cells. Fix: `opt_clean -purge`
+    before `insbuf`: 14 cells.
+22. **pga_pins, pull-down strength.** A minimum-width device passed more than the square-law estimate
+    (1.18 uA at L = 20 um). Fix: L = 24 um, 0.99 uA.
+23. **eq_pair (bench load).** A 1 mA pair at a 0.60 V input common mode is about 40 fF per side; the plan
+    budgets 15 fF. The copy keeps 15 fF (75 uA); see its file.
