@@ -44,20 +44,20 @@ corner; every row of the specification is run at every corner, and what is not m
 
 ## Results
 
-Run: `signoff run signoff/pga.toml` (the CI run of this commit prints the same table); source: schematic (kit
-models, no layout extracted); before trim. Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V,
+Run: `signoff run signoff/pga.toml` in CI on this commit's circuit (its table: build/signoff/pga/spec/table.md);
+source: schematic (kit models, no layout extracted); before trim. Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V,
 85 C), sf_hot (1.14 V, 85 C), ff_cold (1.26 V, -40 C); the supply-current row at 1.20 V, 27 C with each corner's
 process. "met" and "missed" are against the locked limits.
 
 | row (limit) | tt | worst corner | status |
 |---|---|---|---|
 | function_tt: transient gain error, whole pga from a supply ramp (<= 10 %) | 3.4 % | (tt only) | met |
-| function (<= 10 %, every corner) | 3.4 % | 38 % fs_hot | missed at ss_cold, fs_hot, sf_hot |
-| gain_lo (1.8..2.2 V/V) | 1.98 | 1.38 sf_hot, 2.60 ss_cold | missed at three corners |
+| function (<= 10 %, every corner) | 3.4 % | 38.6 % fs_hot | missed at ss_cold (14.7 %), fs_hot, sf_hot (34.9 %) |
+| gain_lo (1.8..2.2 V/V) | 1.98 | 1.36 sf_hot, 2.59 ss_cold | missed at three corners |
 | gain_hi (4.5..5.5 V/V) | 5.05 | 3.45 sf_hot | missed at three corners |
-| bw_lo (>= 1000 MHz) | 1002 | 601 fs_hot | met at tt and ff_cold |
+| bw_lo (>= 1000 MHz) | 1002 | 604 fs_hot | met at tt and ff_cold |
 | bw_hi (>= 450 MHz) | 536 | 341 fs_hot | missed at fs_hot, sf_hot |
-| thd_lo at 600 mVpp, 50 MHz (<= -40 dBc) | -36.5 | -17.4 fs_hot | met at ff_cold only |
+| thd_lo at 600 mVpp, 50 MHz (<= -40 dBc) | -36.2 | -17.1 fs_hot | met at ff_cold only (-41.2) |
 | thd_hi (<= -40 dBc) | -43.5 | -30.3 fs_hot | missed at fs_hot, sf_hot |
 | offset_sigma, 30 seeds, tt (<= 5 mV) | 5.36 | | missed |
 | trim_pos / trim_neg (>= 15 / <= -15 mV) | 19.0 / -19.6 | 17.2 / -17.8 ff_cold | met |
@@ -70,17 +70,16 @@ process. "met" and "missed" are against the locked limits.
 | noise at 50 MHz, stretch (<= 12 nV/rtHz) | 20.4 | 23.5 ss_cold | missed (stretch) |
 | model_gain, im3, logic_bench, flow_* | | | not built yet |
 
-The tt figures of the table come from the sign-off run of this commit's circuit, except the top-bench gain error
-and the low-range gain and bandwidth, which are from `signoff sim signoff/pga.toml top|ac --corner tt` after the
-last resistor trim (the CI log has them all). The three margins that decide the architecture (design review):
+The three margins that decide the architecture (design review):
 
-- Headroom of the folded output and of the followers at the low-range peak (ac bench, Vds - Vdsat): the
+- Headroom of the folded output and of the followers at the low-range peak (ac bench, Vds - Vdsat, CI run): the
   follower B current source has +0.010 V at tt and -0.131 V at fs_hot (-0.108 sf_hot): at 85 C and 1.14 V Vb and
   the overdrives rise with the constant-gm law, and follower B leaves its headroom; the fold cascode has
-  +0.004 V at tt, -0.051 V at sf_hot; the output sinks' cascode -0.025 V at tt.
+  +0.006 V at tt, -0.029 V at fs_hot, -0.050 V at sf_hot; the output sinks' cascode pair -0.025 V at tt, -0.016 V
+  at fs_hot; the quad 0.26 V at tt, 0.08 V at fs_hot.
 - Supply current against 6.0 mA: 4.98..5.82 mA over the five processes (idd bench), load 4.72 mA of 5.43 at tt.
-- The quad's linear range at the low-range peak: the weakest device keeps 0.025 V of overdrive at tt (thd bench)
-  and none at the hot corners; the quad alone needs a ~4 mA tail for -47 dBc (docs/runs/dr1_quad_thd.txt).
+- The quad's linear range at the low-range peak: the weakest device keeps 0.023 V of overdrive at tt and -0.060 V
+  at fs_hot (thd bench); the quad alone needs a ~4 mA tail for -47 dBc (docs/runs/dr1_quad_thd.txt).
 
 ![ac response at tt](docs/plots/ac_tt.png)
 ![top bench at tt](docs/plots/top_tt.png)
