@@ -14,15 +14,20 @@ CORNER ?= tt
 
 include mk/logic.mk
 
-.PHONY: sim test signoff runs bench dr1 dr3 dr9 offset-corners dac-carry plots clean
+.PHONY: sim test signoff runs bench dr1 dr3 dr9 offset-corners dac-carry plots deps clean
 
-sim: logic
+# Python packages the project imports (the tools themselves -- ngspice, yosys, the kit, signoff -- are the
+# machine's); installed only where missing
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q "pytest==9.2.0" "numpy==2.4.6"
+
+sim: deps logic
 	$(SIGNOFF) sim signoff/pga.toml top --corner tt
 
 bench: logic
 	$(SIGNOFF) sim signoff/pga.toml $(BENCH) --corner $(CORNER)
 
-test: logic
+test: deps logic
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests
 
 signoff: logic

@@ -46,8 +46,9 @@
 *   capacitance per output at 1 GHz, outputs 0.60 V, 1.2 V: 2.4 fF with all cells on the other
 *   side, 7.7 fF (word -1) and 8.6 fF (word 0) at the centre, 13.3 fF with all 63 units on it; it
 *   grows with vdd (switches deeper in triode)
-*   mismatch, mos_tt_mismatch, seeds 1..30 (one run each): carry step -1 -> 0 mean 1.007, sigma
-*   0.056 of its nominal value; smallest step of any word in any seed 0.79 x 2 I_u
+*   mismatch, mos_tt_mismatch, seeds 1..30 (one run each, `make dac-carry`,
+*   docs/runs/dac_carry_mismatch.txt): carry step -1 -> 0 mean 0.992, sigma 0.055 of its nominal
+*   value; smallest step of any word in any seed 0.79 x 2 I_u
 *
 * Layout intent: each switch pair sits beside its sink, so c0..c5 are short nets; the outp/outn
 * runs across the array are the output nets' wire load (placed with pga_top).

@@ -44,6 +44,12 @@ def value(word):
     return float(m.group(1)) * {"": 1, "u": 1e-6, "n": 1e-9, "m": 1e-3}[m.group(2)]
 
 
+def group_rss(groups):
+    """Root sum of squares of independent one-sigma terms, by group and in all."""
+    rss = {g: math.sqrt(sum(x * x for x in t)) for g, t in groups.items()}
+    return rss, math.sqrt(sum(v * v for v in rss.values()))
+
+
 def perturbed_cells(folder):
     """Copies of cells/ with the perturbation parameters put into the listed devices."""
     src = os.path.join(run_deck.ROOT, "cells")
@@ -135,13 +141,11 @@ def main():
         groups.setdefault(d["group"], []).extend(terms)
         print(f"{d['cell']}.{d['dev']:7s} {d['group']:16s} {d['w']*1e6:7.2f}/{d['l']*1e6:<5.2f}   "
               f"{terms[0]:8.3f} {terms[1]:8.3f} {terms[2]:8.3f}")
-    total = 0.0
+    rss, total = group_rss(groups)
     print("# group RSS (mV at the input)")
-    for g, t in groups.items():
-        s = math.sqrt(sum(x * x for x in t))
-        total += s * s
-        print(f"{g:16s} {s:7.3f}")
-    print(f"total            {math.sqrt(total):7.3f}")
+    for g, v in rss.items():
+        print(f"{g:16s} {v:7.3f}")
+    print(f"total            {total:7.3f}")
     return 0
 
 

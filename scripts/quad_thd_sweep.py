@@ -56,6 +56,17 @@ echo "weak_ov = $&w2"
 """
 
 
+def quasi_static_thd(v, i, peak):
+    """THD (dBc, harmonics 2..9) of a DC transfer i(v), sampled at monotonic v, under a sine of `peak`."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    if len(v) < 5 or np.any(np.diff(v) <= 0) or peak > max(abs(v[0]), abs(v[-1])):
+        raise ValueError("the transfer must be sampled over +-peak at increasing inputs")
+    th = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    y = np.interp(peak * np.sin(th), v, i)
+    spec = np.abs(np.fft.rfft(y))
+    return 20 * np.log10(np.sqrt(np.sum(spec[2:10] ** 2)) / spec[1])
+
+
 def point(corner, w, l, vb, it, vg=0.85):
     path = os.path.join(run_deck.ROOT, "build", "runs", "quad_point.sp")
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -65,10 +76,7 @@ def point(corner, w, l, vb, it, vg=0.85):
     n = len([k for k in figs if k.startswith("p")])
     v = np.array([figs[f"p{k}"] for k in range(n)])
     i = np.array([figs[f"i{k}"] for k in range(n)])
-    th = np.linspace(0, 2 * np.pi, 512, endpoint=False)
-    y = np.interp(0.15 * np.sin(th), v, i)
-    spec = np.abs(np.fft.rfft(y))
-    thd = 20 * np.log10(np.sqrt(np.sum(spec[2:10] ** 2)) / spec[1])
+    thd = quasi_static_thd(v, i, 0.15)
     gm = np.gradient(i, v)[n // 2]
     return thd, gm, figs["u0"], figs["weak_ov"]
 

@@ -1,8 +1,8 @@
 """cells/pga_ctrl.spice and cells/pga_pins.spice at transistor level in ngspice.
 
 Kit models, tt, 1.20 V, 27 C. The kit's sg13g2_stdcell.spice is included by the deck.
-Outputs load: 100 fF on sel and sel_b (the low-range transmission gate, ~60 um NMOS +
-~60 um PMOS), 5 fF on each d/db (DAC switch gates under 2 um).
+Outputs load: 100 fF on sel and sel_b (more than the low-range transmission gate's 16 um NMOS +
+24 um PMOS present), 5 fF on each d/db (DAC switch gates under 2 um).
 
 - driven: one transient steps through words -32, -1, 0, +1, +31, -11 in both ranges and
   checks d, db, sel, sel_b (high above 0.9*vdd, low below 0.1*vdd) and the pull-down
