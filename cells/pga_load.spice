@@ -11,11 +11,12 @@
 * ibt is a PMOS diode fed by the tail's own reference (pga_bias itailp, 22 uA at tt, constant overdrive),
 * so the fold current (0.2 x the tail, 0.66 mA at tt, > 1.9 x the low-range peak signal current) is a fixed
 * share of a current that follows the tail at every corner, not a difference of unrelated currents.
-* diode 6.25u/0.25u at 22 uA (~0.15 V overdrive); sources 115 x: 720u/0.25u (6 um fingers)
+* diode 8.75u/0.35u at 22 uA (~0.15 V overdrive); sources 115 x: 1008u/0.35u (6 um fingers); L = 0.35u keeps
+* the kit's 2 nm sigma of L at 0.6 % of each source's current (offset, make dr3)
 XMdt ibt ibt vdd vdd sg13_lv_pmos w=8.75u l=0.35u ng=2
 XMsp fp ibt vdd vdd sg13_lv_pmos w=1008u l=0.35u ng=168
 XMsn fn ibt vdd vdd sg13_lv_pmos w=1008u l=0.35u ng=168
-* --- fold cascodes: 48u/0.13u carry 0.4 mA +- 0.3 mA (low-range peak); gm ~5 mS puts the fp/fn pole > 1.5 GHz ---
+* --- fold cascodes: 48u/0.15u carry the fold current (0.61 mA at tt) +- 0.34 mA at the low-range peak ---
 XMcp outp ibc fp vdd sg13_lv_pmos w=48u l=0.15u ng=8
 XMcn outn ibc fn vdd sg13_lv_pmos w=48u l=0.15u ng=8
 * cascode gate: a 1/40 replica of the cascode as a diode plus R_c carrying I_c: fp = vdd - I_c*R_c, so the
