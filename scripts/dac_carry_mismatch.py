@@ -11,17 +11,16 @@ import statistics
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import run_deck  # noqa: E402
+
+ROOT = run_deck.ROOT
 
 
 def one(seed):
     folder = os.path.join(ROOT, "build", "runs", f"dac_carry-s{seed}")
     os.makedirs(folder, exist_ok=True)
-    osdi = f"{PDK}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n"
-                f"setcs sourcepath = ( $sourcepath {PDK}/ihp-sg13g2/libs.tech/ngspice/models )\n")
+    run_deck.write_spiceinit(folder, run_deck.MODELS)
     deck = open(os.path.join(ROOT, "benches", "dac_check.sp")).read()
     if ".lib cornerMOSlv.lib mos_tt\n" not in deck:
         raise RuntimeError("dac_check.sp no longer loads mos_tt as expected")

@@ -30,6 +30,14 @@ def corners():
         return {c["name"]: c for c in tomllib.load(f)["corner"]}
 
 
+def write_spiceinit(folder, sourcepath):
+    """The run folder's .spiceinit: one thread, the kit's compiled models, and where .include looks."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+                f"osdi {OSDI}/psp103.osdi\nosdi {OSDI}/psp103_nqs.osdi\nosdi {OSDI}/r3_cmc.osdi\n"
+                f"setcs sourcepath = ( $sourcepath {sourcepath} )\n")
+
+
 def header(c, seed, cells_dir=None):
     mm = "_mismatch" if seed else ""
     res, cap = c.get("res", "typ"), c.get("cap", "typ")
@@ -51,10 +59,7 @@ def run(deck, corner, seed=0, params=(), cells_dir=None, figures=True):
     name = os.path.splitext(os.path.basename(deck))[0] + f"-{corner}" + (f"-s{seed}" if seed else "")
     folder = os.path.join(ROOT, "build", "runs", name)
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                f"osdi {OSDI}/psp103.osdi\nosdi {OSDI}/psp103_nqs.osdi\nosdi {OSDI}/r3_cmc.osdi\n"
-                f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    write_spiceinit(folder, ROOT)
     text = open(os.path.join(ROOT, deck)).read().split("\n", 1)
     body = text[1] if len(text) > 1 else ""
     if cells_dir:  # the deck's own include of the wiring comes from the same folder
