@@ -1,6 +1,13 @@
 #!/usr/bin/env python3
 """Convert a Yosys structural netlist of kit standard cells into one SPICE subcircuit.
 
+Yosys's own write_spice does not serve (run on build/logic/pga_ctrl_mapped.v, Yosys 0.69): it writes each
+cell's pins in the Liberty's order (A before X/Y, where sg13g2_stdcell.spice has X/Y A VDD VSS), leaves out
+the cells' VDD/VSS pins and the subcircuit's supply ports (with stubs in the kit's order they become open
+_NC nets, tied only by a connect -port per instance), names bus bits trim.0, turns an open pin into a silent
+_NC net and an alias into a 0 V source (-buf DC). This script reads each cell's port order from the kit
+file, ties VDD/VSS to vdd/vss and stops on each of those cases.
+
 Input: the flat gate-level Verilog that `write_verilog -noattr -noexpr` writes after
 mapping to the IHP SG13G2 standard cells (one module, non-ANSI port list, `input`,
 `output` and `wire` declarations, kit-cell instances with named single-bit connections,
