@@ -2,7 +2,8 @@
 * (.ic 0.6 V, the worst case for a floating input) and only the pga's own weak pull-downs act on it. After
 * 1.5 us a +-50 mV differential square wave (20 ns halves) gives the gain, which must be the low range's
 * (an open rng reads 0), and the supply current is read over the last 50 ns before the signal.
-* Run by `make dr9` (scripts/run_deck.py at tt); results in docs/runs/dr9_open_pins.txt.
+* Run by `make dr9` (scripts/run_deck.py at the five corners: the pull-downs are slowest at fs_hot and sf_hot,
+* 85 C and 1.14 V, fastest at ff_cold); results in docs/runs/dr9_open_pins.txt.
 .include cells/pga_top.spice
 .include benches/lib/outload.spice
 .include benches/lib/eq_pair.spice
