@@ -172,10 +172,8 @@ def run_one(tag, out, env):
 
 
 def main():
-    env = {"root": os.getcwd(), "dir": os.environ.get("SIGNOFF_DIR"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
-           "header": os.environ.get("SIGNOFF_HEADER"), "vdd": os.environ.get("SIGNOFF_VDD")}
-    if not all(env.values()):
-        print("fvs_loop: run by signoff (SIGNOFF_DIR, _NETLIST, _HEADER, _VDD)", file=sys.stderr)
+    env = measure.signoff_env("fvs_loop")
+    if env is None:
         return 2
     try:
         fa, pa = run_one("a", "ga_p", env)

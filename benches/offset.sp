@@ -1,14 +1,16 @@
-* offset: input-referred offset in the high range, trim word 0, before trim. A transient from the operating
-* point: inputs at 0.30 V (output read 100-140 ns), then a +10 mV differential step at 150 ns (read
-* 250-290 ns) for the gain; vos = (output at zero input) / gain, by benches/post/measure.py offset.
-* Mismatch: one fixed-seed sample per run (the row's samples).
+* offset: input-referred offset in the high range, trim word 0, before trim. Two operating points: the inputs at
+* 0.30 V, then with a +10 mV differential input for the gain; vos = (output at zero input) / gain, by
+* benches/post/measure.py offset. (The first cut read the same two states from a 300 ns transient started at its
+* own operating point, 100 ns after each input: about 50 s a seed against about 2 s; 150 seeds a sign-off run.)
+* Mismatch: one fixed-seed sample per run (the row's samples), kept across alterparam and reset.
 .include cells/pga_top.spice
 .include benches/lib/outload.spice
 .include benches/lib/eq_pair.spice
 .include benches/lib/word.spice
 Vdd vdd 0 {vdd}
-Vip sp 0 pwl(0 0.3 150n 0.3 150.02n 0.305)
-Vin sn 0 pwl(0 0.3 150n 0.3 150.02n 0.295)
+.param vdc=0
+Vip sp 0 {0.3+vdc/2}
+Vin sn 0 {0.3-vdc/2}
 Rsp sp inp 50
 Rsn sn inn 50
 Iref vdd iref 100u
@@ -18,15 +20,14 @@ Xdut vdd 0 inp inn outp outn iref rng trim0 trim1 trim2 trim3 trim4 trim5 pga_to
 Xld outp outn 0 outload
 .option method=gear reltol=1e-4
 .control
-set wr_singlescale
-set wr_vecnames
-tran 10p 300n 0 100p
+op
 let vod = v(outp)-v(outn)
-wrdata offset.dat vod
-echo "z0 100e-9" > offset_win.txt
-echo "z1 140e-9" >> offset_win.txt
-echo "s0 250e-9" >> offset_win.txt
-echo "s1 290e-9" >> offset_win.txt
-echo "vstep 0.01" >> offset_win.txt
+echo "vod0 $&vod" > offset_op.txt
+alterparam vdc=0.01
+reset
+op
+let vod = v(outp)-v(outn)
+echo "vod1 $&vod" >> offset_op.txt
+echo "vstep 0.01" >> offset_op.txt
 .endc
 .end

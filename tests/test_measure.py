@@ -309,16 +309,25 @@ def test_post_idd_sums_shares(tmp_path, capsys):
     assert float(out["load_ma"]) == pytest.approx(3.7)
 
 
-def test_post_offset_known(tmp_path, capsys):
-    t = np.linspace(0, 300e-9, 3001)
-    g, vos = 5.0, 2e-3
-    vod = np.where(t < 150e-9, g * vos, g * (vos + 0.01))
-    write_table(tmp_path / "offset.dat", ["time", "vod"], [t, vod])
-    write_params(tmp_path / "offset_win.txt", {"z0": 100e-9, "z1": 140e-9, "s0": 250e-9, "s1": 290e-9, "vstep": 0.01})
+@pytest.mark.parametrize("vos", [2e-3, -3e-3])
+def test_post_offset_known(tmp_path, capsys, vos):
+    g = 5.0
+    write_params(tmp_path / "offset_op.txt", {"vod0": g * vos, "vod1": g * (vos + 0.01), "vstep": 0.01})
     m.post_offset(str(tmp_path))
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
-    assert float(out["vos_hi_mv"]) == pytest.approx(2.0, rel=1e-3)
-    assert float(out["gain_hi_vv"]) == pytest.approx(5.0, rel=1e-3)
+    assert float(out["vos_hi_mv"]) == pytest.approx(vos * 1e3, rel=1e-9)
+    assert float(out["gain_hi_vv"]) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_post_offset_bad_inputs(tmp_path):
+    with pytest.raises(m.MeasureError):            # no file
+        m.post_offset(str(tmp_path))
+    write_params(tmp_path / "offset_op.txt", {"vod0": 0.01, "vstep": 0.01})
+    with pytest.raises(m.MeasureError):            # the second point missing
+        m.post_offset(str(tmp_path))
+    write_params(tmp_path / "offset_op.txt", {"vod0": 0.01, "vod1": -0.04, "vstep": 0.01})
+    with pytest.raises(m.MeasureError):            # an inverting gain
+        m.post_offset(str(tmp_path))
 
 
 def test_post_trim_known_staircase(tmp_path, capsys):

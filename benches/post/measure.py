@@ -271,6 +271,17 @@ def worst_gain_error_pct(gains, nominals):
     return max(abs(g / n - 1.0) * 100.0 for g, n in zip(gains, nominals))
 
 
+def signoff_env(bench):
+    """The sign-off tool's settings of a command bench run (root, run folder, netlist, header, vdd), or None with
+    a message when the bench is not run by signoff."""
+    env = {"root": os.getcwd(), "dir": os.environ.get("SIGNOFF_DIR"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
+           "header": os.environ.get("SIGNOFF_HEADER"), "vdd": os.environ.get("SIGNOFF_VDD")}
+    if not all(env.values()):
+        print(f"{bench}: run by signoff (SIGNOFF_DIR, _NETLIST, _HEADER, _VDD)", file=sys.stderr)
+        return None
+    return env
+
+
 def emit(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a number")
@@ -353,12 +364,8 @@ def post_thd(d):
 
 
 def post_offset(d):
-    p = load_table(os.path.join(d, "offset.dat"))
-    w = load_params(os.path.join(d, "offset_win.txt"))
-    t, vo = p["time"], p["vod"]
-    z0, z1, s0, s1, vstep = need(w, "z0", "z1", "s0", "s1", "vstep")
-    v0 = window_mean(t, vo, z0, z1)
-    v1 = window_mean(t, vo, s0, s1)
+    w = load_params(os.path.join(d, "offset_op.txt"))
+    v0, v1, vstep = need(w, "vod0", "vod1", "vstep")
     g = (v1 - v0) / vstep
     if g <= 0:
         raise MeasureError("offset bench: the gain is not positive")
@@ -367,7 +374,8 @@ def post_offset(d):
     emit("vos_hi_mv", 1e3 * v0 / g)
 
 
-def post_trim(d):
+def trim_shifts(d):
+    """(words -32..31, input-referred shift of each against word 0 in mV, gain) of a trim bench run."""
     p = load_table(os.path.join(d, "trim.dat"))
     w = load_params(os.path.join(d, "trim_win.txt"))
     t, vo = p["time"], p["vod"]
@@ -383,7 +391,11 @@ def post_trim(d):
         raise MeasureError("trim bench: the gain is not positive")
     words = list(range(-32, 32))
     v0 = vals[words.index(0)]
-    shifts = [1e3 * (v - v0) / g for v in vals]
+    return words, [1e3 * (v - v0) / g for v in vals], g
+
+
+def post_trim(d):
+    words, shifts, g = trim_shifts(d)
     emit("gain_hi_vv", g)
     for k, v in trim_figures(words, shifts).items():
         emit(k, v)
