@@ -3,12 +3,16 @@
 #   make sim      the whole amplifier at the typical corner (top bench: supply ramp, both ranges,
 #                 rng toggled under signal, trim word +5), through the project's sign-off tool, on the
 #                 extraction of the drawn blocks (make layout writes their GDS first)
-#   make test     the project's own tests (measurement code, bench wiring, logic netlist and cells)
+#   make test     the project's own tests (measurements, model bench, logic bench, flow reports, datasheet, wiring, cells)
 #   make logic    rtl/pga_ctrl.sv -> kit cells -> cells/pga_ctrl.spice (mk/logic.mk)
 #   make signoff  every row of the specification at every corner: signoff run signoff/pga.toml
 #   make layout   build/gds/ from the KLayout scripts of the drawn blocks (mk/layout.mk)
 #   make runs     the design-review runs that are too long for CI (results in docs/runs/, failures too)
 #   make plots    docs/plots/*.png from the ac and top benches at tt (needs matplotlib)
+#   make logic-bench  the logic's self-checking Icarus bench and power-up test (benches/logic.py)
+#   make flow     pga_ctrl's mapped netlist through the kit's stock OpenROAD flow into build/flow
+#   make model-records  THD against amplitude and a long two-tone spectrum from the Verilog-A model at tt
+#   make datasheet  docs/datasheet.md and its plots from the last sign-off run (needs matplotlib)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -17,12 +21,20 @@ CORNER ?= tt
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: results-table sim test signoff runs bench dr1 dr3 dr9 dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings plots deps clean
+FIVE := tt ss_cold fs_hot sf_hot ff_cold
+# corner_runs DECK,CORNERS,OUT: the deck once at each corner through run_deck.py, its command line first
+define corner_runs
+	@mkdir -p docs/runs
+	{ echo "# command: for c in $(2); do $(PYTHON) scripts/run_deck.py $(1) --corner \$$c; done"; \
+	  for c in $(2); do $(PYTHON) scripts/run_deck.py $(1) --corner $$c || exit 1; done; } > $(3)
+endef
+
+.PHONY: datasheet iref-open trim-extremes slow-ramp logic-bench flow model-records results-table sim test signoff runs bench dr1 dr3 dr9 dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings plots deps clean
 
 # Python packages the project imports (the tools themselves -- ngspice, yosys, the kit, signoff -- are the
 # machine's); installed only where missing
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q "pytest==9.2.0" "numpy==2.4.6"
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q "pytest==9.2.0" "numpy==2.4.6" "matplotlib==3.11.2"
 
 sim: deps logic layout
 	$(SIGNOFF) sim signoff/pga.toml top --corner tt
@@ -37,7 +49,7 @@ signoff: logic layout
 	$(SIGNOFF) run signoff/pga.toml
 
 # design-review runs (make targets whose results are recorded, failures too)
-runs: dr1 dr3 dr9 dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings
+runs: dr1 dr3 dr9 iref-open trim-extremes slow-ramp dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings
 
 dr1:
 	@mkdir -p docs/runs
@@ -48,8 +60,17 @@ dr3: logic
 	{ $(PYTHON) scripts/offset_sensitivity.py --corner ff_cold && $(PYTHON) scripts/offset_sensitivity.py --corner tt; } > docs/runs/dr3_offset_sensitivity.txt
 
 dr9: logic
-	@mkdir -p docs/runs
-	$(PYTHON) scripts/run_deck.py benches/runs/open_pins.sp --corner tt > docs/runs/dr9_open_pins.txt
+	$(call corner_runs,benches/runs/open_pins.sp,$(FIVE),docs/runs/dr9_open_pins.txt)
+
+# bad inputs: iref open, the extreme trim words, a slow supply ramp (the open pins are dr9)
+iref-open: logic
+	$(call corner_runs,benches/runs/iref_open.sp,$(FIVE),docs/runs/iref_open.txt)
+
+trim-extremes: logic
+	$(call corner_runs,benches/runs/trim_extremes.sp,tt fs_hot sf_hot,docs/runs/trim_extremes.txt)
+
+slow-ramp: logic
+	$(call corner_runs,benches/runs/slow_ramp.sp,$(FIVE),docs/runs/slow_ramp.txt)
 
 # DR-12: the range switch alone at the five corners
 dr12:
@@ -78,13 +99,6 @@ fvs-alone:
 	  $(PYTHON) -c '$(FVS_X)' || exit 1; } > docs/runs/fvs_alone.txt
 
 # pga_load in its environment (the quad's gates ideal), its fold-current reference loop, and its own start-up.
-# corner_runs DECK,CORNERS,OUT: the deck once at each corner through run_deck.py, its command line first
-FIVE := tt ss_cold fs_hot sf_hot ff_cold
-define corner_runs
-	@mkdir -p docs/runs
-	{ echo "# command: for c in $(2); do $(PYTHON) scripts/run_deck.py $(1) --corner \$$c; done"; \
-	  for c in $(2); do $(PYTHON) scripts/run_deck.py $(1) --corner $$c || exit 1; done; } > $(3)
-endef
 load-alone:
 	$(call corner_runs,benches/runs/load_alone.sp,$(FIVE),docs/runs/load_alone.txt)
 
@@ -106,6 +120,30 @@ offset-corners: logic
 dac-carry:
 	@mkdir -p docs/runs
 	$(PYTHON) scripts/dac_carry_mismatch.py > docs/runs/dac_carry_mismatch.txt
+
+logic-bench:
+	$(PYTHON) benches/logic.py
+
+# make flow: pga_ctrl's mapped netlist through the kit's stock OpenROAD flow (flow/run.sh) into build/flow
+NUM_CORES ?= 2
+flow: logic
+	rm -rf build/flow
+	NUM_CORES=$(NUM_CORES) flow/run.sh build/flow
+	$(PYTHON) benches/flow.py --read build/flow
+
+# records from the Verilog-A model, too long for CI: the model bench at tt (its sim exits non-zero when a row
+# misses; the records need only its run folder, and model_records.py fails on a missing file), then the model
+# runs and a few transistor points (scripts/model_records.py)
+model-records: logic layout
+	-$(SIGNOFF) sim signoff/pga.toml model --corner tt
+	@mkdir -p docs/runs
+	$(PYTHON) scripts/model_records.py build/signoff/pga.sim.model/spec/model/tt > docs/runs/model_records.txt.tmp \
+	  && mv docs/runs/model_records.txt.tmp docs/runs/model_records.txt
+
+# docs/datasheet.md and docs/plots/ds_*.png from the last `signoff run signoff/pga.toml` (CI's run, make signoff)
+# and docs/runs/model_records.txt (make model-records); scripts/datasheet.py, needs matplotlib
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/pga
 
 # the README's results table from the last `signoff run signoff/pga.toml` (CI's run)
 results-table:

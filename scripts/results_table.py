@@ -69,13 +69,18 @@ def fmt(v):
     return f"{v:.3g}" if abs(v) < 100 else f"{v:.0f}"
 
 
+def limit_text(spec):
+    """'>= 1.8 .. <= 2.2', '<= 10' or '>= 0' from a row's min and max."""
+    lo, hi = spec.get("min"), spec.get("max")
+    return " .. ".join(x for x in (f">= {lo}" if lo is not None else "", f"<= {hi}" if hi is not None else "") if x)
+
+
 def table(vals, units, specs):
     out = ["| row | limit | unit | " + " | ".join(CORNERS) + " | status |",
            "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for s in specs:
         name, lo, hi = s["name"], s.get("min"), s.get("max")
-        limit = " .. ".join(x for x in (f">= {lo}" if lo is not None else "", f"<= {hi}" if hi is not None else "")
-                            if x)
+        limit = limit_text(s)
         if s.get("stretch"):
             name += " (stretch)"
         v = vals.get(s["name"])
