@@ -8,11 +8,14 @@ follower pairs whose Vgs difference is the floating source Vb; a constant-gm bet
 biases the followers, so the gain follows a resistor ratio; the quad's tail is held at a constant overdrive. A
 signed 6-bit word trims the offset through a binary current DAC.
 
-Status (issue 6 of the project): the whole circuit at transistor level, with its core drawn: pga_quad and pga_fvs
+Status (issue 7 of the project): the whole circuit at transistor level, with its core drawn: pga_quad and pga_fvs
 are laid out from the kit's PCells by KLayout scripts (layout/), DRC clean in the kit's deck, LVS matched (Magic +
 netgen) and simulated from their extraction in every bench; every other block is simulated from its schematic.
-Every row of the specification runs at the five corners; what is not met is listed in `signoff/pending` with its
-figure, its recorded attempts and its reason, and CI prints that list.
+A Verilog-A model (model/pga.va) takes its parameters from the transistors at each corner and is compared with
+them; the control logic has a self-checking Icarus bench with a power-up test and goes through the kit's stock
+OpenROAD flow. Every row of the specification runs at the five corners; what is not met is listed in
+`signoff/pending` with its figure, its recorded attempts and its reason, and CI prints that list. The datasheet:
+[docs/datasheet.md](docs/datasheet.md).
 
 ## Block diagram
 
@@ -44,15 +47,19 @@ figure, its recorded attempts and its reason, and CI prints that list.
 | pga_ctrl | rtl/pga_ctrl.sv -> cells/pga_ctrl.spice | offset binary d = trim ^ 100000 with complements, range select; mapped to kit cells (`make logic`, generated file) |
 | pga_pins | cells/pga_pins.spice | ~1 uA pull-downs on trim[5:0] and rng: an open word reads 0, an open rng the low range |
 | pga_top | cells/pga_top.spice | wiring and the estimated wire loads of the routes between blocks, included by the benches |
+| model | model/pga.va | Verilog-A model (OpenVAF), pin for pin with pga_top: gain, two poles and the cubic per range, offset, trim, output resistance and capacitance, output common mode; parameters from the transistors at each corner (benches/model.py) |
 
 ## Results
 
-Run: `signoff run signoff/pga.toml` in CI on this commit's circuit: pga_quad and pga_fvs extracted from their
+Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on this commit's circuit: pga_quad and pga_fvs extracted from their
 layouts, the other blocks schematic (the sign-off table labels the run "schematic" because not every block is
 drawn); before trim. The table is docs/results_table.md, written by `make results-table` (scripts/results_table.py)
-from that run's figures (CI's wall time on 8 cores, clean clone: 1235 s). Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V, 85 C), sf_hot
+from that run's figures (CI's wall time on 8 cores, clean clone: see the CI line below). Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V, 85 C), sf_hot
 (1.14 V, 85 C), ff_cold (1.26 V, -40 C); the idd row is at 1.20 V, 27 C with each corner's process; function_tt runs
-at tt only; noise and im3 are stretch rows that gate nothing.
+at tt only; noise and im3 are stretch rows that gate nothing. model_gain and im3 come from the Verilog-A model
+(parameters from the transistors at each corner), logic_bench from Icarus and the flow rows from the kit's stock
+OpenROAD flow (run once; the slow and fast Liberty corners are its own). The datasheet gives each row's source
+and trim state: [docs/datasheet.md](docs/datasheet.md).
 
 | row | limit | unit | tt | ss_cold | fs_hot | sf_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
@@ -74,13 +81,13 @@ at tt only; noise and im3 are stretch rows that gate nothing.
 | fvs_pm | >= 55 | deg | 67.6 | 75.6 | 66 | 62.6 | 68.8 | met |
 | startup | <= 5 | us | 0 | 0 | 0 | 0 | 0 | met |
 | idd | <= 6.0 | mA | 6.02 | 5.58 | 6.47 | 6.61 | 5.62 | missed at tt, fs_hot, sf_hot |
-| model_gain | <= 3 | % |  |  |  |  |  | not measured |
+| model_gain | <= 3 | % | 1.35 | 1.83 | 2.47 | 1.78 | 1.17 | met |
 | noise (stretch) | <= 12 | nV/rtHz | 26.2 | 32.4 | 24 | 23.8 | 30.1 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
-| im3 (stretch) | <= -45 | dBc |  |  |  |  |  | not measured |
-| logic_bench | <= 0 |  |  |  |  |  |  | not measured |
-| flow_violations | <= 0 |  |  |  |  |  |  | not measured |
-| flow_slack_slow | >= 0 | ns |  |  |  |  |  | not measured |
-| flow_slack_fast | >= 0 | ns |  |  |  |  |  | not measured |
+| im3 (stretch) | <= -45 | dBc | -54.6 | -50.6 | -50 | -49.3 | -56.1 | met |
+| logic_bench | <= 0 |  | 0 |  |  |  |  | met |
+| flow_violations | <= 0 |  | 0 |  |  |  |  | met |
+| flow_slack_slow | >= 0 | ns | 2.09 |  |  |  |  | met |
+| flow_slack_fast | >= 0 | ns | 2.04 |  |  |  |  | met |
 
 What misses, in short (each with its attempts in docs/design-notes.md, "Rows still missed"):
 
@@ -121,31 +128,64 @@ Plots of the response: `make plots` (scripts/plots.py) from the ac and top bench
 ![ac response at tt](docs/plots/ac_tt.png)
 ![top bench at tt](docs/plots/top_tt.png)
 
+### The model, the logic and its flow
+
+- **Verilog-A model** (model/pga.va, compiled by OpenVAF; continuous-time only). The command bench model
+  (benches/model.py) runs the transistors at each corner (the extracted core; .ac of the gain and of the outputs'
+  impedances, a DC sweep of the input, operating points at words 0, +31, -32), fits the parameters, writes them
+  into its run folder and simulates the model in the same environment: row model_gain is the high-range gain at
+  100 MHz, model against transistors; im3 the model's two-tone figure. THD against amplitude and a long two-tone
+  spectrum: `make model-records` (docs/runs/model_records.txt).
+- **Logic bench** (benches/logic.py, benches/logic/pga_ctrl_tb.sv): every trim word in both ranges against a
+  reference model of the function, and a power-up test with the pins open as the pull-downs make them, on the RTL
+  and on the gate netlist mapped from it, in Icarus.
+- **Stock flow** (flow/run.sh, flow/config.mk, benches/flow.py): the kit's OpenROAD flow places and routes
+  pga_ctrl at the kit's slow and fast Liberty with a 5 % derate. The netlist that it routes is the one the analog
+  benches simulate: build/logic/pga_ctrl_mapped.v (mk/logic.mk, 14 cells), with no synthesis of its own and no
+  port buffers; benches/flow.py fails unless the routed 6_final.v has the same 14 instances, cells and
+  connections (the fill cells are physical only). Left to its own synthesis the flow gave 28 cells (inv_2, a buf_1
+  on all 21 ports, sel/sel_b from x1 buffers), equal in function but not the simulated netlist.
+  cells/pga_ctrl.spice is written from that netlist by scripts/v2spice.py (Yosys's write_spice does not serve:
+  the script's first lines say why).
+- **Planted faults** ([[fault]] in signoff/pga.toml and the two drawn blocks' configurations): the start-up slip
+  (tests/faults/startup_slip.patch, caught by startup), one fold cascode typed 16u for 160u
+  (tests/faults/load_cascode_width.patch, caught by model_gain), the offset-binary mask with its 1 at the wrong end
+  (tests/faults/logic_lsb_flip.patch, caught by logic_bench), and one layout fault in each drawn block (caught by
+  LVS).
+
 Design failures met and their fixes: `docs/design-notes.md`. The design review's findings and the runs that show
 each: `docs/design-review.md`. Runs too long for CI (make targets, results in `docs/runs/`, failures too): the
 followers alone (`make fvs-alone`), the load in its environment (`make load-alone`), the fold reference's loop
 (`make fold-loop`), the load's start-up (`make load-startup`), the switch alone (`make dr12`), the quad alone at the
 cell's Vb and tail (`make dr17`), the per-device offset sensitivity (`make dr3`), the crossings of the ranges that
-no locked corner holds (`make crossings`).
+no locked corner holds (`make crossings`), the bad inputs (`make iref-open`, `make dr9` for the open pins,
+`make trim-extremes`, `make slow-ramp`), the model's records (`make model-records`).
 
 ## Set-up and use
 
 The project needs, on the machine: ngspice 45, Yosys (with read_slang), the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with numpy and pytest, KLayout (with its Python), and `signoff`, the project's sign-off tool. `signoff` judges every row of the
+Icarus Verilog (iverilog, vvp), OpenVAF, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic and
+netgen, KLayout (with its Python), Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's
+sign-off tool. `signoff` judges every row of the
 specification; its last line is its verdict, and only a last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN`
 means that all that failed is on the pending list `signoff/pending`).
 
 Two commands do all set-up on a fresh machine:
 
     make sim     # the whole amplifier at the typical corner (top bench), through signoff
-    make test    # the project's own tests (measurement code, bench wiring, logic netlist and cells)
+    make test    # the project's own tests (measurements, model bench, logic bench, flow reports, datasheet, wiring, cells)
 
 Others: `make signoff` (every row at every corner), `make bench BENCH=ac CORNER=ss_cold`, `make logic`,
-`make runs` (the design-review runs listed above, with dr1, dr9, offset-corners and dac-carry), `make layout`
-(build/gds/), `make layout-png`, `make results-table`. CI is `.ci/run`.
+`make logic-bench`, `make flow` (build/flow), `make runs` (the design-review and bad-input runs listed above, with
+dr1, offset-corners and dac-carry), `make model-records`, `make layout` (build/gds/), `make layout-png`,
+`make results-table`, `make datasheet` (docs/datasheet.md and its plots from the last `make signoff`). CI is
+`.ci/run`.
 
 ## Files
 
-cells/ (one block a file), layout/ (KLayout scripts of the drawn blocks), rtl/, mk/ (logic, layout), scripts/ (logic netlister, design-review runs), benches/ (plain
-ngspice decks; lib/ holds the output load, the equalizer pair copy, the pin drivers and the split harness;
-post/measure.py the measurements), signoff/ (pga.toml, the locked pga.limits.toml, pending), tests/, docs/.
+cells/ (one block a file), layout/ (KLayout scripts of the drawn blocks), model/ (Verilog-A), rtl/, flow/ (the stock
+flow's configuration and script), mk/ (logic, layout), scripts/ (logic netlister, design-review runs, model records,
+results table, datasheet), benches/ (plain ngspice decks; command benches fvs_loop.py, model.py, logic.py (with
+logic/), flow.py; runs/ the design-review and bad-input decks; lib/ holds the output load, the equalizer pair copy,
+the pin drivers and the split harness; post/measure.py the measurements), signoff/ (pga.toml, the locked
+pga.limits.toml, pending), tests/ (cases/, faults/), docs/ (datasheet, design notes, review table, runs/, plots/).

@@ -256,3 +256,51 @@ Figures: whole pga, signoff runs (drawn core extracted where drawn), tt / ss_col
     it, as the sign-off tool does. `make plots` stopped at the first sign-off sim (it exits non-zero when a row
     misses) and plots.py read the ac files as three columns after the ac bench gained the unloaded copy's two:
     the sims' exit is ignored there (plots.py fails on a missing file) and the files are read with both columns.
+
+## The model, the logic and its flow, bad inputs (issue 7)
+
+Figures: `signoff sim signoff/pga.toml model --corner tt` (pga_quad and pga_fvs extracted, the rest schematic,
+before trim) unless a note names another run.
+
+52. **The model's first form: one real pole in g, the output pole from z_u.** g = h / z_l (the transconductance
+    into the output node) is not one pole: |g| is flat to 1 % up to 250 MHz while its phase falls to -33 deg,
+    then rises 8 % near 630 MHz before a fast turn near 0.8 GHz (scratch deck at tt, schematic): a pole pair
+    near 0.57 GHz with q 0.76-1.1, the followers against the quad's gates. One real pole fitted to it put the
+    model's -3 dB points at 205 MHz (high range, transistors 250) and 343 MHz (low, transistors 700). Fix: g
+    as a pole pair (model/pga.va: two poles per range, the output pole completed by the load).
+53. **The fit's weighting.** Least squares of 1/g = a + b s + c s^2 weighs the high end of the band: the model
+    read 1.1 % low at 1 MHz. The columns also differ by 1e16 in size (rcond cut them off: the pair came out
+    nan). Fixed: the relative error a g (1 + b s + c s^2) - 1 is fitted (linear in a, ab, ac) with each column
+    scaled to one; the band is 1 MHz .. 1.2 x the range's -3 dB frequency. Left in the error: the followers'
+    slow doublet (|g| 2 % down near 60 MHz); the model reads +1.35 % at 100 MHz, high range, tt.
+54. **The cubic from a DC sweep.** A DC sweep of the differential input stands for the low-frequency amplitude
+    sweep (the nonlinearity is static at 50 MHz: the model's THD at 600 mVpp is -44.8 / -55.8 dBc against the
+    transistors' -44.5 / -55.3 at 50 MHz, make model-records). A cubic fitted over +-91 mV (1.6 x that input, high range,
+    schematic scratch deck at tt) predicts -51.2 dBc against -53.0 over the 600 mVpp input itself: the fit
+    span is the 600 mVpp input, where the row is judged.
+55. **A bench that can't measure under a fault is a crash, not a catch.** With the planted fold-cascode slip,
+    the high range's gain fell to about 2 V/V at ss_cold, fs_hot and sf_hot, and the DC sweep's +-0.1 V no longer
+    reached the 600 mVpp input: the bench exited 1 there. The sweep is now +-0.25 V (high) and +-0.4 V (low),
+    enough at half the nominal gain.
+56. **Candidates for the model's circuit fault.** The CMFB's sense resistor on outn typed l=3.8u (a decimal
+    slip): the asymmetric sense lets the common-mode loop act on the differential output impedance (|z_u|
+    6 % down by 63 MHz, a doublet near the loop's crossover) and model_gain read 3.70 % at tt: too close to the
+    limit to stand as a catch. Both sense resistors on outp: 2.66 % (not caught). Chosen: one fold cascode of
+    the matched pair typed 16u for 160u (tests/faults/load_cascode_width.patch): 74.9 % at tt, 15.7 % at
+    ss_cold, 42.4 % at sf_hot, 74.1 % at ff_cold.
+57. **Runs outside sign-off need the kit's device models loaded.** scripts/model_records.py's first run failed
+    ("Unknown model type psp103va"): sign-off's runs load the kit's OSDI models by its own start-up; the script
+    now writes the run folder's .spiceinit as scripts/run_deck.py does.
+58. **The stock flow's own synthesis is not the simulated netlist.** Left to itself the flow mapped 28 cells
+    (inv_2, a buf_1 on all 21 ports, sel/sel_b from x1 buffers) against mk/logic.mk's 14: equal in function (a
+    Yosys SAT check) but not what the analog benches simulate. The flow now routes build/logic/pga_ctrl_mapped.v
+    with no port buffers, and benches/flow.py fails if the routed netlist differs from it. A first floorplan of
+    a 140 um die left a 99.8 x 94.5 um core after the rows snapped, under the 100 um that the power ring wants:
+    150 um die.
+59. **The extreme trim words cost THD** (make trim-extremes, schematic): with the outputs centred by a DC
+    input that stands for the part's own offset, words +31 / -32 give -39.2 dBc in the low range at sf_hot
+    against -40.3 at word 0 (-43.2 against -44.4 at tt; fs_hot -37.1 against -38.3, already short at word 0).
+    An ideal 36.7 uA differential current at the folding nodes in place of the DAC gives the same figures
+    (-39.20 / -37.12): the imbalance that the quad then carries, not the DAC. The thd row at word 0 does not
+    cover a part trimmed to its extremes; listed, not mended. Whether an offset from real mismatch costs the same
+    was not run.

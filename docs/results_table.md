@@ -19,10 +19,10 @@
 | fvs_pm | >= 55 | deg | 67.6 | 75.6 | 66 | 62.6 | 68.8 | met |
 | startup | <= 5 | us | 0 | 0 | 0 | 0 | 0 | met |
 | idd | <= 6.0 | mA | 6.02 | 5.58 | 6.47 | 6.61 | 5.62 | missed at tt, fs_hot, sf_hot |
-| model_gain | <= 3 | % |  |  |  |  |  | not measured |
+| model_gain | <= 3 | % | 1.35 | 1.83 | 2.47 | 1.78 | 1.17 | met |
 | noise (stretch) | <= 12 | nV/rtHz | 26.2 | 32.4 | 24 | 23.8 | 30.1 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
-| im3 (stretch) | <= -45 | dBc |  |  |  |  |  | not measured |
-| logic_bench | <= 0 |  |  |  |  |  |  | not measured |
-| flow_violations | <= 0 |  |  |  |  |  |  | not measured |
-| flow_slack_slow | >= 0 | ns |  |  |  |  |  | not measured |
-| flow_slack_fast | >= 0 | ns |  |  |  |  |  | not measured |
+| im3 (stretch) | <= -45 | dBc | -54.6 | -50.6 | -50 | -49.3 | -56.1 | met |
+| logic_bench | <= 0 |  | 0 |  |  |  |  | met |
+| flow_violations | <= 0 |  | 0 |  |  |  |  | met |
+| flow_slack_slow | >= 0 | ns | 2.09 |  |  |  |  | met |
+| flow_slack_fast | >= 0 | ns | 2.04 |  |  |  |  | met |
