@@ -54,7 +54,7 @@ OpenROAD flow. Every row of the specification runs at the five corners; what is 
 Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on this commit's circuit: pga_quad and pga_fvs extracted from their
 layouts, the other blocks schematic (the sign-off table labels the run "schematic" because not every block is
 drawn); before trim. The table is docs/results_table.md, written by `make results-table` (scripts/results_table.py)
-from that run's figures (CI's wall time on 8 cores, clean clone: see the CI line below). Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V, 85 C), sf_hot
+from that run's figures (CI's wall time on 8 cores, clean clone, empty HOME: 950 s). Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V, 85 C), sf_hot
 (1.14 V, 85 C), ff_cold (1.26 V, -40 C); the idd row is at 1.20 V, 27 C with each corner's process; function_tt runs
 at tt only; noise and im3 are stretch rows that gate nothing. model_gain and im3 come from the Verilog-A model
 (parameters from the transistors at each corner), logic_bench from Icarus and the flow rows from the kit's stock

@@ -286,8 +286,9 @@ before trim) unless a note names another run.
     slip): the asymmetric sense lets the common-mode loop act on the differential output impedance (|z_u|
     6 % down by 63 MHz, a doublet near the loop's crossover) and model_gain read 3.70 % at tt: too close to the
     limit to stand as a catch. Both sense resistors on outp: 2.66 % (not caught). Chosen: one fold cascode of
-    the matched pair typed 16u for 160u (tests/faults/load_cascode_width.patch): 74.9 % at tt, 15.7 % at
-    ss_cold, 42.4 % at sf_hot, 74.1 % at ff_cold.
+    the matched pair typed 16u for 160u (tests/faults/load_cascode_width.patch): in scratch runs 74.9 % at tt, 15.7 % at
+    ss_cold, 61.7 % at fs_hot, 42.4 % at sf_hot, 74.1 % at ff_cold (before the sweep's step went to 5 mV); the
+    sign-off run's fault check: 74.3 % at tt, 16.3-74.3 % over the five corners.
 57. **Runs outside sign-off need the kit's device models loaded.** scripts/model_records.py's first run failed
     ("Unknown model type psp103va"): sign-off's runs load the kit's OSDI models by its own start-up; the script
     now writes the run folder's .spiceinit as scripts/run_deck.py does.
@@ -304,3 +305,11 @@ before trim) unless a note names another run.
     (-39.20 / -37.12): the imbalance that the quad then carries, not the DAC. The thd row at word 0 does not
     cover a part trimmed to its extremes; listed, not mended. Whether an offset from real mismatch costs the same
     was not run.
+60. **Tooling of the logic bench and the flow.** The kit's Verilog cell models compile in Icarus 13 with about 70
+    lines of "sorry: ifnone with an edge-sensitive path is not supported" from their specify blocks; Icarus
+    ignores specify blocks by default, so the gate run is zero-delay (benches/logic.py keeps those lines in
+    gate/iverilog.log). A released pin reads 0 at once in Icarus; in the circuit it takes up to 200 ns
+    (tests/test_ctrl_cells.py). In this OpenROAD (STA 3.1) report_worst_slack has no corner option and the stock
+    6_finish.rpt gives one worst slack over both corners: flow/corner_slack.tcl reports each corner apart
+    (report_checks -scenes). The router writes an empty 5_route_drc.rpt when the route is clean: benches/flow.py
+    reads an empty file as 0 and a missing one as a failure, and checks it against the router's own count.
