@@ -238,18 +238,14 @@ def plot_offset(offs):
 def plot_loops(run):
     fig, ax = plt.subplots(2, 2, figsize=(8, 5), dpi=100, sharex="col")
     for c in CORNERS:
-        d = need_dir(os.path.join(run, "spec", "cmfb", c))
-        a = measure.load_complex(os.path.join(d, "cm_v0.dat"), ["tv"])
-        b = measure.load_complex(os.path.join(d, "cm_i0.dat"), ["ii"])
-        t = measure.middlebrook(a["tv"], b["ii"])
-        ax[0][0].semilogx(a["frequency"], 20 * np.log10(np.abs(t)), lw=0.8, label=c)
-        ax[1][0].semilogx(a["frequency"], np.degrees(np.unwrap(np.angle(t))), lw=0.8)
-        d = need_dir(os.path.join(run, "spec", "fvs", c))
-        a = measure.load_complex(os.path.join(d, "fvs_b_v.dat"), ["tv"])
-        b = measure.load_complex(os.path.join(d, "fvs_b_i.dat"), ["ii"])
-        t = measure.middlebrook(a["tv"], b["ii"])
-        ax[0][1].semilogx(a["frequency"], 20 * np.log10(np.abs(t)), lw=0.8, label=c)
-        ax[1][1].semilogx(a["frequency"], np.degrees(np.unwrap(np.angle(t))), lw=0.8)
+        for k, (bench, vfile, ifile) in enumerate((("cmfb", "cm_v0.dat", "cm_i0.dat"),
+                                                   ("fvs", "fvs_b_v.dat", "fvs_b_i.dat"))):
+            d = need_dir(os.path.join(run, "spec", bench, c))
+            a = measure.load_complex(os.path.join(d, vfile), ["tv"])
+            b = measure.load_complex(os.path.join(d, ifile), ["ii"])
+            t = measure.middlebrook(a["tv"], b["ii"])
+            ax[0][k].semilogx(a["frequency"], 20 * np.log10(np.abs(t)), lw=0.8, label=c)
+            ax[1][k].semilogx(a["frequency"], np.degrees(np.unwrap(np.angle(t))), lw=0.8)
     ax[0][0].set_title("CMFB loop gain, low range (cmfb bench)", fontsize=9)
     ax[0][1].set_title("follower B loop gain (fvs bench)", fontsize=9)
     for k in (0, 1):
