@@ -69,6 +69,8 @@ def need_dir(path):
 # ---------------------------------------------------------------------------------------------------
 # tables
 def rows_table(vals, units, specs):
+    """The rows' Markdown table, and the rows that miss at some corner ('NAME missed at A, B')."""
+    missed = []
     out = ["| row | limit | unit | " + " | ".join(CORNERS) + " | status | source | trim | bench |",
            "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|---|"]
     for s in specs:
@@ -80,9 +82,12 @@ def rows_table(vals, units, specs):
         if not v:
             raise SheetError(f"row {name} has no figure in the run")
         cells = [rt.fmt(v[c]) if c in v else "" for c in CORNERS]
+        verdict = rt.verdict(v, lo, hi)
+        if verdict != "met":
+            missed.append(f"{label} {verdict}")
         out.append(f"| {label} | {limit} | {units.get(name, s.get('unit', ''))} | " + " | ".join(cells)
-                   + f" | {rt.verdict(v, lo, hi)} | {src} | {trim} | {BENCH.get(name, '')} |")
-    return "\n".join(out)
+                   + f" | {verdict} | {src} | {trim} | {BENCH.get(name, '')} |")
+    return "\n".join(out), missed
 
 
 def model_params(run):
@@ -292,10 +297,9 @@ def main(argv):
         plot_loops(run)
         c_load = load_capacitance(run)
         sig = " / ".join(f"{np.std(offs[c], ddof=1):.2f}" for c in CORNERS)
-        missed = [s["name"] + (" (stretch)" if s.get("stretch") else "") + " " + rt.verdict(vals[s["name"]], s.get("min"), s.get("max"))
-                  for s in specs if rt.verdict(vals[s["name"]], s.get("min"), s.get("max")) != "met"]
+        rows, missed = rows_table(vals, units, specs)
         parts = {"MISSED": "; ".join(missed) if missed else "none",
-                 "ROWS": rows_table(vals, units, specs), "MODEL": model_table(params),
+                 "ROWS": rows, "MODEL": model_table(params),
                  "LOAD_FF": f"{c_load * 1e15:.0f}", "EQ_FF": f"{c_load * 1e15 - 150:.0f}",
                  "OFFSET_SIGMA": sig, "RECORDS": head}
         text = fill(TEMPLATE, parts)

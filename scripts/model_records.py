@@ -37,43 +37,26 @@ MODEL_PP = [0.2, 0.4, 0.6, 0.8, 1.0, 1.2]
 TRANSISTOR_PP = [0.3, 0.6, 0.9]
 F_THD = 50e6
 
-ENV = """.include {root}/benches/lib/outload.spice
-.include {root}/benches/lib/eq_pair.spice
-.include {root}/benches/lib/word.spice
-Vdd vdd 0 {vdd}
-Vdd2 vdd2 0 {vdd}
-Vid vid m dc 0 ac 1 sin(0 {a1} {f1})
-Vt2 m 0 dc 0 sin(0 {a2} {f2})
-Ep sp 0 vol='0.3+v(vid,0)/2'
-En sn 0 vol='0.3-v(vid,0)/2'
-Rsp sp inp 50
-Rsn sn inn 50
-Iref vdd2 iref 100u
-Vrng rng 0 {vrng}
-Xw trim0 trim1 trim2 trim3 trim4 trim5 0 word_pins w=0 vh={vdd}
-Xld outp outn 0 outload
-"""
-MODEL_DUT = "Ndut vdd 0 inp inn outp outn iref rng trim0 trim1 trim2 trim3 trim4 trim5 pga_model\n"
-TR_DUT = ".include {root}/cells/pga_top.spice\nXdut vdd 0 inp inn outp outn iref rng trim0 trim1 trim2 trim3 trim4 trim5 pga_top\n"
-
-
-def deck(run, name, dut_model, vrng, a1, f1, a2, f2, control):
-    head = [f"* {name}: scripts/model_records.py"]
+def deck(run, name, dut_model, rng, tones, atone, control):
+    """One ngspice run in OUT in the model bench's own environment (benches/model.py SOURCES: the same sources,
+    load and pins), the model (its card and compiled module from RUN) or the transistors (RUN's cells.spice) as
+    the pga; rng and each tone's amplitude (V, at the differential input) set by alterparam before `control`.
+    A single tone is the two sources at one frequency, each at half its amplitude."""
+    src = model.SOURCES.format(vdd=VDD, iref=model.IREF, f1=tones[0], f2=tones[1])
     if dut_model:
-        head += [".control", f"pre_osdi {run}/pga.osdi", ".endc", f".include {run}/header.spice",
-                 f".include {run}/pga_model.inc"]
+        head = model.MODEL_HEAD.format(osdi=f"{run}/pga.osdi", header=f"{run}/header.spice", root=ROOT,
+                                       card=f"{run}/pga_model.inc", sources=src, atone=0)
     else:
-        head += [f".include {run}/header.spice", f".include {run}/cells.spice"]
-    vdd = VDD
-    text = "\n".join(head) + "\n" + ENV.format(root=ROOT, vdd=vdd, a1=a1, f1=f1, a2=a2, f2=f2, vrng=vrng * vdd)
-    text += (MODEL_DUT if dut_model else TR_DUT.format(root=ROOT)) + ".option method=gear reltol=1e-4\n"
-    text += ".control\nset wr_singlescale\nset wr_vecnames\n" + control + "\n.endc\n.end\n"
+        head = model.TR_HEAD.format(what=f"scripts/model_records.py, {name}", header=f"{run}/header.spice",
+                                    netlist=f"{run}/cells.spice", root=ROOT, sources=src)
+    text = (head + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + f"alterparam rngh={rng}\nalterparam atone={atone:.10g}\nreset\n" + control + "\n.endc\n.end\n")
     model.ngspice(OUT, name, text)   # writes NAME.sp and NAME.log in OUT; a failed run raises
 
 
 def gain_at(run, rng, f0, dut_model):
-    deck(run, f"gain_{'m' if dut_model else 't'}{rng}", dut_model, rng, 0, f0, 0, f0,
-                f"ac lin 3 {f0 / 2:g} {f0 * 1.5:g}\nlet h = v(outp)-v(outn)\nwrdata {OUT}/gain_{rng}_{int(dut_model)}.dat h")
+    deck(run, f"gain_{'m' if dut_model else 't'}{rng}", dut_model, rng, (f0, f0), 0,
+         f"ac lin 3 {f0 / 2:g} {f0 * 1.5:g}\nlet h = v(outp)-v(outn)\nwrdata {OUT}/gain_{rng}_{int(dut_model)}.dat h")
     d = measure.load_complex(f"{OUT}/gain_{rng}_{int(dut_model)}.dat", ["h"])
     return abs(measure.value_at(d["frequency"], d["h"], f0))
 
@@ -85,7 +68,7 @@ def thd_point(run, rng, pp, g, dut_model, tag):
     tstop = periods / F_THD
     for attempt in range(2 if not dut_model else 1):
         name = f"thd_{tag}_{attempt}"
-        deck(run, name, dut_model, rng, amp, F_THD, 0, F_THD,
+        deck(run, name, dut_model, rng, (F_THD, F_THD), amp / 2,
              f"tran 10p {tstop:g} 0 20p\nlet vod = v(outp)-v(outn)\nwrdata {OUT}/{name}.dat vod")
         t = measure.load_table(f"{OUT}/{name}.dat")
         tt, y = t["time"], t["vod"]
@@ -99,8 +82,8 @@ def thd_point(run, rng, pp, g, dut_model, tag):
 def two_tone(run, g100):
     a = model.TONE_OUT / g100
     tstop, twin = 4.4e-6, 4.0e-6
-    deck(run, "two_tone", True, 1, a, model.TONES[0], a, model.TONES[1],
-                f"tran 20p {tstop:g} 0 20p\nlet vod = v(outp)-v(outn)\nwrdata {OUT}/two_tone.dat vod")
+    deck(run, "two_tone", True, 1, model.TONES, a,
+         f"tran 20p {tstop:g} 0 20p\nlet vod = v(outp)-v(outn)\nwrdata {OUT}/two_tone.dat vod")
     t = measure.load_table(f"{OUT}/two_tone.dat")
     tt, y = t["time"], t["vod"]
     t0 = tstop - twin
