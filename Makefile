@@ -29,7 +29,7 @@ define corner_runs
 	  for c in $(2); do $(PYTHON) scripts/run_deck.py $(1) --corner $$c || exit 1; done; } > $(3)
 endef
 
-.PHONY: datasheet iref-open trim-extremes slow-ramp logic-bench flow model-records results-table sim test signoff runs bench dr1 dr3 dr9 dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings plots deps clean
+.PHONY: bw-current gmloop-replica datasheet iref-open trim-extremes slow-ramp logic-bench flow model-records results-table sim test signoff runs bench dr1 dr3 dr9 dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings thd-supply plots deps clean
 
 # Python packages the project imports (the tools themselves -- ngspice, yosys, the kit, signoff -- are the
 # machine's); installed only where missing
@@ -50,6 +50,18 @@ signoff: logic layout
 
 # design-review runs (make targets whose results are recorded, failures too)
 runs: dr1 dr3 dr9 iref-open trim-extremes slow-ramp dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings
+
+# a replica G_m loop on follower B's current: five corners, then twelve mismatch seeds at tt (not in the product)
+gmloop-replica: logic
+	$(call corner_runs,benches/runs/gmloop_replica.sp,$(FIVE),docs/runs/gmloop_replica.txt)
+	for s in 1 2 3 4 5 6 7 8 9 10 11 12; do $(PYTHON) scripts/run_deck.py benches/runs/gmloop_replica.sp --corner tt --seed $$s || exit 1; done >> docs/runs/gmloop_replica.txt
+
+# bandwidth against the followers' and the tail's current, x1 .. x2, at tt and ss_cold (schematic)
+bw-current: logic
+	@mkdir -p docs/runs
+	{ for c in tt ss_cold; do for k in 1 1.25 1.5 2; do \
+	    echo "# k = $$k"; $(PYTHON) scripts/run_deck.py benches/runs/bw_current.sp --corner $$c --param k=$$k || exit 1; \
+	  done; done; } > docs/runs/bw_current.txt
 
 dr1:
 	@mkdir -p docs/runs
@@ -112,6 +124,16 @@ load-startup:
 crossings: logic
 	@mkdir -p docs/runs
 	$(PYTHON) scripts/crossings.py > docs/runs/crossings.txt
+
+# thd bench at the fs process and 85 C (fs_hot's bcs passives) at 1.14, 1.20 and 1.26 V (schematic, outside CI)
+THD_SUPPLY_X = import sys; sys.path.insert(0, "scripts"); import crossings; lim = crossings.limits(); \
+	cs = [dict(name="fs_85c_%dmv" % round(1000 * v), process="fs", vdd=v, temp=85, res="bcs", cap="bcs") for v in (1.14, 1.20, 1.26)]; \
+	[print("%s (fs, %.2f V, 85 C, res bcs, cap bcs; run in build/runs/thd-%s): " % (c["name"], c["vdd"], c["name"]) \
+	+ " ".join(crossings.verdicts(crossings.run_bench("thd", c), "thd", lim)[0]), flush=True) for c in cs]
+thd-supply: logic
+	@mkdir -p docs/runs
+	{ echo "# command: $(PYTHON) -c THD_SUPPLY_X (this Makefile): scripts/crossings.py's run_bench of benches/thd.sp at three custom corners, schematic cells, before trim"; \
+	  $(PYTHON) -c '$(THD_SUPPLY_X)' || exit 1; } > docs/runs/thd_supply.txt
 
 offset-corners: logic
 	@mkdir -p docs/runs

@@ -4,55 +4,64 @@
 * sf_hot ff_cold). As for the other benches, the deck carries no model lines: the script puts the
 * corner's model libraries, .temp, .param vdd and every leaf cell of cells/ in front of it.
 *
-* Loads: every output drives the consumer it has in the IP: a PMOS diode W=2u L=1u to vdd on each
-* isk_*, an NMOS diode W=1u L=1u to vss on each isrc_*, an NMOS diode W=3u L=0.35u (the quad's
-* tail-mirror diode) on itail. 0 V sources in series with the diodes read the currents.
+* Loads: every output drives the diode it has in the IP: PMOS diodes to vdd on the sinks (isk_fvs
+* 4u/1u, isk_cas 4u/0.13u, isk_cmfb 3.2u/0.25u, itailp 9u/0.25u), NMOS diodes to vss on the sources
+* (isrc_fvs 5u/2u, isrc_fvsb 5u/2.5u, isrc_cmfb 1.75u/0.5u, itailn 5.5u/1u) and the quad's tail-mirror
+* diode (2.5u/0.35u) on itail. 0 V sources in series with the diodes read the currents.
 *
 * Runs: (1) transient, supply ramped 0 -> vdd in 10 us, run to 40 us: final currents, supply
-*       current, start-up residuals, time to within 2 % of the final I_B, isk_fvs and itail;
+*       current, start-up residuals, time to within 2 % of the final I_B, isk_fvs and itail, and the
+*       core's law: gm1_rb = gm(M1)*R_B (1 in square law; R_B = V(ns)/I(M2)), the core devices' Vds,
+*       M1's overdrive and M2's threshold shift against M1 (body effect);
 *       (2) the same with a 100 ns ramp, run to 10 us; (3) a dc sweep of a bench copy of the
-*       replica (W=1.5u L=0.35u, drain at the replica's drain voltage) for its square-law slope,
+*       replica (W=1.28u L=0.8u as Mr, drain at the replica's drain voltage) for its square-law slope,
 *       giving u0 from the replica current: u0_sq = sqrt(I_r)/max(d sqrt(Id)/dVgs).
 * Prints every figure as `name = number`; `started = 1` when I_B ends above 1 uA in both ramps.
-* idd_ua is all the current drawn from vdd: the block plus the sinks' consumer diodes. su_inj_na is
+* idd_ua is all the current drawn from vdd: the block plus the sources' consumer diodes. su_inj_na is
 * the injector's residual current, su_leg_na the start-up pull-down's, su_res_pct both against I_B.
 
 .param tramp=10u
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
-Xb vdd 0 k1 k2 k3 k4 s1 s2 s3 tl pga_bias
+Xb vdd 0 k1 k2 k3 s1 s3 tl tp tn s2 pga_bias
 
 * consumers of the sinks: PMOS diodes to vdd
 Vk1 vdd k1d 0
-XDk1 k1 k1 k1d vdd sg13_lv_pmos w=2u l=1u ng=1
+XDk1 k1 k1 k1d vdd sg13_lv_pmos w=4u l=1u ng=1
 Vk2 vdd k2d 0
-XDk2 k2 k2 k2d vdd sg13_lv_pmos w=2u l=1u ng=1
+XDk2 k2 k2 k2d vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Vk3 vdd k3d 0
-XDk3 k3 k3 k3d vdd sg13_lv_pmos w=2u l=1u ng=1
-Vk4 vdd k4d 0
-XDk4 k4 k4 k4d vdd sg13_lv_pmos w=2u l=1u ng=1
+XDk3 k3 k3 k3d vdd sg13_lv_pmos w=3.2u l=0.25u ng=1
+Vtp vdd tpd 0
+XDtp tp tp tpd vdd sg13_lv_pmos w=9u l=0.25u ng=4
 * consumers of the sources: NMOS diodes to vss
 Vs1 s1d 0 0
-XDs1 s1 s1 s1d 0 sg13_lv_nmos w=1u l=1u ng=1
+XDs1 s1 s1 s1d 0 sg13_lv_nmos w=5u l=2u ng=1
 Vs2 s2d 0 0
-XDs2 s2 s2 s2d 0 sg13_lv_nmos w=1u l=1u ng=1
+XDs2 s2 s2 s2d 0 sg13_lv_nmos w=5u l=2.5u ng=1
 Vs3 s3d 0 0
-XDs3 s3 s3 s3d 0 sg13_lv_nmos w=1u l=1u ng=1
+XDs3 s3 s3 s3d 0 sg13_lv_nmos w=1.75u l=0.5u ng=1
+Vtn tnd 0 0
+XDtn tn tn tnd 0 sg13_lv_nmos w=5.5u l=1u ng=1
 * consumer of itail: the quad's tail-mirror diode
 Vtl tld 0 0
-XDtl tl tl tld 0 sg13_lv_nmos w=3u l=0.35u ng=1
+XDtl tl tl tld 0 sg13_lv_nmos w=2.5u l=0.35u ng=1
 
 * bench copy of the replica, for its square-law slope at this corner (not connected to the block)
 Vgc gc 0 0
 Vdc dc 0 0.7
-XMc dc gc 0 0 sg13_lv_nmos w=1.5u l=0.35u ng=1
+XMc dc gc 0 0 sg13_lv_nmos w=1.28u l=0.8u ng=1
 
 .control
 set num_threads=1
-save i(Vdd) i(Vk1) i(Vk2) i(Vk3) i(Vk4) i(Vs1) i(Vs2) i(Vs3) i(Vtl)
+save i(Vdd) i(Vk1) i(Vk2) i(Vk3) i(Vtp) i(Vs1) i(Vs2) i(Vs3) i(Vtn) i(Vtl)
 save vdd xb.g xb.vt xb.pt xb.xsu xb.vn xb.pb
+save xb.ns
 save @n.xb.xm1.nsg13_lv_nmos[ids] @n.xb.xmr.nsg13_lv_nmos[ids]
+save @n.xb.xm1.nsg13_lv_nmos[gm] @n.xb.xm1.nsg13_lv_nmos[vds] @n.xb.xm1.nsg13_lv_nmos[vgt]
+save @n.xb.xm1.nsg13_lv_nmos[vth] @n.xb.xm2a.nsg13_lv_nmos[vth] @n.xb.xm2a.nsg13_lv_nmos[vds]
+save @n.xb.xm2a.nsg13_lv_nmos[ids] @n.xb.xm3.nsg13_lv_pmos[vds] @n.xb.xm4.nsg13_lv_pmos[vds]
 save @n.xb.xmsi.nsg13_lv_pmos[ids] @n.xb.xmsb.nsg13_lv_nmos[ids]
 
 * ---------- (1) 10 us supply ramp ----------
@@ -89,13 +98,33 @@ if settle_after_ramp_us lt 0
 end
 let ib_ua = ibf*1e6
 let isk_fvs_ua = ikf*1e6
-let isk_load_ua = i(Vk2)[last]*1e6
-let isk_cas_ua = i(Vk3)[last]*1e6
-let isk_cmfb_ua = i(Vk4)[last]*1e6
+let isk_cas_ua = i(Vk2)[last]*1e6
+let isk_cmfb_ua = i(Vk3)[last]*1e6
 let isrc_fvs_ua = i(Vs1)[last]*1e6
-let isrc_load_ua = i(Vs2)[last]*1e6
+let isrc_fvsb_ua = i(Vs2)[last]*1e6
 let isrc_cmfb_ua = i(Vs3)[last]*1e6
 let itail_ua = itf*1e6
+let itailp_ua = i(Vtp)[last]*1e6
+let itailn_ua = i(Vtn)[last]*1e6
+* core law: gm(M1) R_B, R_B from its own voltage and current
+let gm1v = @n.xb.xm1.nsg13_lv_nmos[gm]
+let i2v = @n.xb.xm2a.nsg13_lv_nmos[ids]
+let nsv = v(xb.ns)
+let rb_kohm = nsv[last]/(4*i2v[last])*1e-3
+let gm1_rb = gm1v[last]*rb_kohm*1e3
+let v1 = @n.xb.xm1.nsg13_lv_nmos[vds]
+let v2 = @n.xb.xm2a.nsg13_lv_nmos[vds]
+let v3 = @n.xb.xm3.nsg13_lv_pmos[vds]
+let v4 = @n.xb.xm4.nsg13_lv_pmos[vds]
+let vds_m1 = v1[last]
+let vds_m2 = v2[last]
+let vsd_m3 = abs(v3[last])
+let vsd_m4 = abs(v4[last])
+let ovv = @n.xb.xm1.nsg13_lv_nmos[vgt]
+let ov_m1 = ovv[last]
+let t1 = @n.xb.xm1.nsg13_lv_nmos[vth]
+let t2 = @n.xb.xm2a.nsg13_lv_nmos[vth]
+let dvth_m2_mv = (t2[last] - t1[last])*1e3
 let idd_ua = -i(Vdd)[last]*1e6
 let irv = @n.xb.xmr.nsg13_lv_nmos[ids]
 let ir = irv[last]
@@ -114,13 +143,22 @@ let su_res_pct = (su_inj_na + su_leg_na)*1e-9/ibf*100
 let started_slow = ibf gt 1e-6
 echo "ib_ua = $&ib_ua"
 echo "isk_fvs_ua = $&isk_fvs_ua"
-echo "isk_load_ua = $&isk_load_ua"
 echo "isk_cas_ua = $&isk_cas_ua"
 echo "isk_cmfb_ua = $&isk_cmfb_ua"
 echo "isrc_fvs_ua = $&isrc_fvs_ua"
-echo "isrc_load_ua = $&isrc_load_ua"
+echo "isrc_fvsb_ua = $&isrc_fvsb_ua"
 echo "isrc_cmfb_ua = $&isrc_cmfb_ua"
 echo "itail_ua = $&itail_ua"
+echo "itailp_ua = $&itailp_ua"
+echo "itailn_ua = $&itailn_ua"
+echo "rb_kohm = $&rb_kohm"
+echo "gm1_rb = $&gm1_rb"
+echo "ov_m1 = $&ov_m1"
+echo "dvth_m2_mv = $&dvth_m2_mv"
+echo "vds_m1 = $&vds_m1"
+echo "vds_m2 = $&vds_m2"
+echo "vsd_m3 = $&vsd_m3"
+echo "vsd_m4 = $&vsd_m4"
 echo "replica_ua = $&ir_ua"
 echo "u0_gt_v = $&u0_gt_v"
 echo "idd_ua = $&idd_ua"

@@ -14,11 +14,12 @@ Rinp inp_s inp 50
 Rinn inn_s inn 50
 Isk ibp 0 dc {isk}
 Isrc 0 ibn dc {isrc}
+Isrcb 0 ibnb dc {isrc}
 Cgap ga_p 0 0.6p
 Cgbp gb_p 0 0.6p
 Cgan ga_n 0 0.6p
 Cgbn gb_n 0 0.6p
-Xdut vdd 0 inp inn ga_p gb_p ga_n gb_n ibp ibn pga_fvs
+Xdut vdd 0 inp inn ga_p gb_p ga_n gb_n ibp ibn ibnb pga_fvs
 .control
 op
 let vb = v(gb_p) - v(ga_p)

@@ -31,13 +31,15 @@
 * Follower -3 dB under the differential drive the pga gives (A / B): tt 1.08 / 0.87 GHz, ss_cold 0.89 / 0.72,
 * fs_hot 1.23 / 0.95, sf_hot 1.27 / 1.00, ff_cold 0.97 / 0.80; the quad's differential current per volt of input
 * (both followers and the quad's gates) 0.94 GHz at tt, 0.85-1.06 GHz over the corners. Loops: fvs bench.
-.subckt pga_fvs vdd vss inp inn ga_p gb_p ga_n gb_n ibp ibn
+.subckt pga_fvs vdd vss inp inn ga_p gb_p ga_n gb_n ibp ibn ibnb
 * --- bias diodes (units of the mirrors below) ---
 * PMOS unit 4u/1u at 10 uA: the fold sources Mp and the vc branch are copies of it
 XMdp ibp ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* NMOS unit 5u/2u at 10 uA: every sink is a whole number of these units (long L: the kit's 2 nm sigma of L is
+* NMOS unit 5u/2u at 10 uA: A's sinks and the vc stack are whole numbers of it (long L: the kit's 2 nm sigma of L is
 * 0.1 % of the current; a sink's error moves Vsg by (ov1/2)*dI/I)
 XMdn ibn ibn vss vss sg13_lv_nmos w=5u l=2u ng=1
+* follower B's sink diode, its own node for the G_m loop; B's unit 5u/2.5u (sink mismatch ~1/L, headroom at fs_hot)
+XMdnb ibnb ibnb vss vss sg13_lv_nmos w=5u l=2.5u ng=1
 * --- cascode gate vc (wide swing): 10 uA into a stack of two sink units (Mv1, vm) and Mv2 ---
 XMvb vc ibp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 * vc: half copy of Mc's density (2.5 vs 3 uA/um, same L), so d1 ~ V(vm); Mvb keeps >= 0.045 V at ss 85 C 1.14 V (fvs_alone)
@@ -52,8 +54,15 @@ XM1ap3 d1ap inp ga_p ga_p sg13_lv_pmos w=20u l=0.3u ng=4
 XM1ap4 d1ap inp ga_p ga_p sg13_lv_pmos w=20u l=0.3u ng=4
 XM1ap5 d1ap inp ga_p ga_p sg13_lv_pmos w=20u l=0.3u ng=4
 XM1ap6 d1ap inp ga_p ga_p sg13_lv_pmos w=20u l=0.3u ng=4
-* sink: 16 units (160 uA = I1 100 + Ip 60), one instance of 16 fingers
-XMsap d1ap ibn vss vss sg13_lv_nmos w=80u l=2u ng=16
+* sink: 16 units (160 uA = I1 100 + Ip 60), drawn as 8 pairs on a shared drain
+XMsap1 d1ap ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsap2 d1ap ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsap3 d1ap ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsap4 d1ap ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsap5 d1ap ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsap6 d1ap ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsap7 d1ap ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsap8 d1ap ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
 * fold cascode, 60 uA (Ip): short and wide for d1's pole (gm_c / C_d1) and a low saturation voltage
 XMcap xap vc d1ap vss sg13_lv_nmos w=20u l=0.2u ng=4
 * fold source Mp: 6 units of the ibp diode, Ip = 60 uA (sets I1 = Is - Ip; x is high impedance at dc)
@@ -73,8 +82,17 @@ XM1bp1 d1bp inp gb_p gb_p sg13_lv_pmos w=14u l=0.7u ng=2
 XM1bp2 d1bp inp gb_p gb_p sg13_lv_pmos w=14u l=0.7u ng=2
 XM1bp3 d1bp inp gb_p gb_p sg13_lv_pmos w=14u l=0.7u ng=2
 XM1bp4 d1bp inp gb_p gb_p sg13_lv_pmos w=14u l=0.7u ng=2
-* sink: 19 units (190 uA = I1 130 + Ip 60)
-XMsbp d1bp ibn vss vss sg13_lv_nmos w=95u l=2u ng=19
+* sink: 19 units of the ibnb diode (190 uA = I1 130 + Ip 60), drawn as 9 pairs on a shared drain and one single
+XMsbp1 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp2 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp3 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp4 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp5 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp6 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp7 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp8 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp9 d1bp ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbp10 d1bp ibnb vss vss sg13_lv_nmos w=5u l=2.5u ng=1
 XMcbp xbp vc d1bp vss sg13_lv_nmos w=20u l=0.2u ng=4
 XMpbp xbp ibp vdd vdd sg13_lv_pmos w=24u l=1u ng=6
 * feedback device: at the peak B's output reaches 0.97-1.0 V at 1.14 V hot, Mf in triode; 32u holds x >= 0.54 V
@@ -90,7 +108,14 @@ XM1an3 d1an inn ga_n ga_n sg13_lv_pmos w=20u l=0.3u ng=4
 XM1an4 d1an inn ga_n ga_n sg13_lv_pmos w=20u l=0.3u ng=4
 XM1an5 d1an inn ga_n ga_n sg13_lv_pmos w=20u l=0.3u ng=4
 XM1an6 d1an inn ga_n ga_n sg13_lv_pmos w=20u l=0.3u ng=4
-XMsan d1an ibn vss vss sg13_lv_nmos w=80u l=2u ng=16
+XMsan1 d1an ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsan2 d1an ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsan3 d1an ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsan4 d1an ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsan5 d1an ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsan6 d1an ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsan7 d1an ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMsan8 d1an ibn vss vss sg13_lv_nmos w=10u l=2u ng=2
 XMcan xan vc d1an vss sg13_lv_nmos w=20u l=0.2u ng=4
 XMpan xan ibp vdd vdd sg13_lv_pmos w=24u l=1u ng=6
 XMfan ga_n xan vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
@@ -100,7 +125,16 @@ XM1bn1 d1bn inn gb_n gb_n sg13_lv_pmos w=14u l=0.7u ng=2
 XM1bn2 d1bn inn gb_n gb_n sg13_lv_pmos w=14u l=0.7u ng=2
 XM1bn3 d1bn inn gb_n gb_n sg13_lv_pmos w=14u l=0.7u ng=2
 XM1bn4 d1bn inn gb_n gb_n sg13_lv_pmos w=14u l=0.7u ng=2
-XMsbn d1bn ibn vss vss sg13_lv_nmos w=95u l=2u ng=19
+XMsbn1 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn2 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn3 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn4 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn5 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn6 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn7 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn8 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn9 d1bn ibnb vss vss sg13_lv_nmos w=10u l=2.5u ng=2
+XMsbn10 d1bn ibnb vss vss sg13_lv_nmos w=5u l=2.5u ng=1
 XMcbn xbn vc d1bn vss sg13_lv_nmos w=20u l=0.2u ng=4
 XMpbn xbn ibp vdd vdd sg13_lv_pmos w=24u l=1u ng=6
 XMfbn gb_n xbn vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8

@@ -108,8 +108,27 @@ XMfn6 fn g vdd vdd sg13_lv_pmos w=67.5u l=0.25u ng=30
 * output (own C 90 -> 129 fF at 60 -> 120u, tt), the largest share of the output's own capacitance; 140u left
 * the fold cascodes at -3 mV at sf_hot with the common mode held. L = 0.2 um was run in the second round and lost
 * more gm than it saved.
-XMcp outp ibc fp vdd sg13_lv_pmos w=160u l=0.13u ng=20
-XMcn outn ibc fn vdd sg13_lv_pmos w=160u l=0.13u ng=20
+* ten units of two fingers on a shared drain a side: the kit draws dL once per unit (2 nm is 1.5 % of L)
+XMcp01 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp02 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp03 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp04 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp05 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp06 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp07 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp08 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp09 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcp10 outp ibc fp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn01 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn02 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn03 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn04 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn05 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn06 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn07 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn08 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn09 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMcn10 outn ibc fn vdd sg13_lv_pmos w=16u l=0.13u ng=2
 * cascode gate: a 1/40 replica of the cascode (4u/0.13u) as a diode plus R_c carrying I_c: fp ~ vdd - I_c*R_c.
 * I_c = 10 uA constant-gm (isk_cas) + ~22 uA copied from the tail reference (XMcs from ibn): the constant-gm
 * part's drop falls at cold (I ~ 1/(mu R^2)) while the tail reference's rises, so the tail share is weighted

@@ -8,8 +8,8 @@
 * estimates until the top level is drawn (not drawn yet).
 .subckt pga_top vdd vss inp inn outp outn iref rng trim0 trim1 trim2 trim3 trim4 trim5
 * --- blocks ---
-Xbias vdd vss b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn pga_bias
-Xfvs vdd vss inp inn ga_p gb_p ga_n gb_n b_skfvs b_srfvs pga_fvs
+Xbias vdd vss b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn b_srfvsb pga_bias
+Xfvs vdd vss inp inn ga_p gb_p ga_n gb_n b_skfvs b_srfvs b_srfvsb pga_fvs
 Xquad ga_p gb_p ga_n gb_n fp fn vss b_tail pga_quad
 Xload vdd vss fp fn outp outn vctl sel sel_b vcmi b_skcas b_tailp b_tailn pga_load
 Xcmfb vdd vss outp outn inp inn vctl vcmi b_skcmfb b_srcmfb pga_cmfb
@@ -38,6 +38,7 @@ XWb2 b_tailn vss cparasitic c=10f
 XWb3 b_skcas vss cparasitic c=10f
 XWb4 b_skcmfb vss cparasitic c=10f
 XWb5 b_srfvs vss cparasitic c=10f
+XWb6 b_srfvsb vss cparasitic c=10f
 XWb7 b_srcmfb vss cparasitic c=10f
 XWb8 b_tail vss cparasitic c=10f
 XWb9 b_tailp vss cparasitic c=10f

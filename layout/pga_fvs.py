@@ -7,7 +7,7 @@ writes build/gds/pga_fvs.gds. LVS (signoff's Magic + netgen) holds it to the sch
 one PCell instance here, with the sizes of DEVICES below.
 
 Floor plan (ROWS), bottom to top: four rows of x's gate capacitors C_b (one 40-finger PCell each: A's pair, then
-B's), the B sinks, the A sinks, the two rows of follower M1 units, the NMOS cascodes with the R_x resistors and the vc
+B's), two rows of B sinks, the A sinks, the two rows of follower M1 units, the NMOS cascodes with the R_x resistors and the vc
 bias stack, the vdd row (fold sources, feedback devices, bias diode). Each row has a wiring channel below and above
 it. In a row every device is one PCell, its gate fingers joined by a poly strap on the row's gate side, its
 source/drain Metal1 strips joined per net by Metal2 tracks over the active. Each terminal climbs on a Metal3 riser
@@ -25,7 +25,7 @@ R_x, Mp's drain, Mf's gate) then spans the vdd row only, and R_x's other end (rk
 wire sits in parallel with ~1.5 pF. C_b needs no matching beyond A against A and B against B: Cap and Can share
 the lowest pair of rows, Cbp and Cbn the next.
 
-Substrate ties: ptap1 at the ends of every NMOS row and between the sinks of a pair, and a ptap1 strip under the vss
+Substrate ties: ptap1 at the ends of every NMOS row and between the groups of A's sink units, and a ptap1 strip under the vss
 bus of each channel between two NMOS rows (tied to the bus at the vss risers), so that every NMOS active has a tie
 within ~20 um (LU.b; the kit's deck checks it per active region, the 95 um capacitors included).
 
@@ -36,24 +36,27 @@ island on vdd with three ties (LU.a). Islands on different nets are 1.8 um apart
 Matching: the M1 units of the four followers form a 2 x 2 common centroid of islands over the two follower rows:
 ap's units at the left end of the lower row and the right end of the upper, an's the other way round, B's islands
 likewise inside them; the upper row is the lower one's mirror image, so each follower's centroid is the array's
-centre. Each island closes with a dummy finger at both ends. The sinks are one instance each in the cell (16 and
-19 fingers), so a pair can only sit side by side, mirrored about the centre, with dummies at the row's ends.
+centre. Each island closes with a dummy finger at both ends. The sinks are drawn as the cell's units, each a PCell
+of two fingers on a shared drain (the drain area of one 16- or 19-finger device): A's 8 a side interleaved PNNP in
+one row, symmetric about the centre; B's 9 a side and one single finger over two rows, the upper the lower one's
+mirror image with the sides swapped, so that each side's centroid lies within ~0.4 um of the centre in x and 1/19
+of a row pitch in y. Every sink row ends in a dummy finger.
 
 Current (kit, Metal1 1 mA/um, Metal2..Metal4 2 mA/um, a via cut 0.4 mA): the largest branch is follower B's sink,
-19 units of the ibn diode, 280 uA at sf_hot (isrc 14.7 uA), whose drain d1 leaves on one Via2 cut and a 0.3 um
-riser (0.4 / 0.6 mA); B's feedback device carries I1, ~190 uA; the supplies carry the whole block, 1.02 / 1.03 mA at
+19 units of the ibnb diode, 280 uA at sf_hot (isrc 14.7 uA), in ten PCells, each drain on its own Via2 cut and
+0.3 um riser (0.4 / 0.6 mA); B's feedback device carries I1, ~190 uA; the supplies carry the whole block, 1.02 / 1.03 mA at
 fs_hot / sf_hot (benches/fvs_vb.sp idd_ua, extracted, signoff run signoff/pga_fvs.toml), on 1 um buses and columns.
 
-Wiring (signoff extract signoff/pga_fvs.toml, capacitance only, each net's total): ga_p / ga_n 46 fF (16 of it to
-d1ap / d1an, inside the M1 units), gb_p / gb_n 36 / 37 fF; xap / xbp / xan / xbn 12.4 / 13.4 / 12.4 / 13.7 fF;
-d1ap / d1bp 48 / 40 fF. Buses and columns sit 0.6 um apart (0.26 um cost follower A 2.6 deg of margin in the
+Wiring (signoff extract signoff/pga_fvs.toml, capacitance only, each net's total): ga_p / ga_n 49 / 50 fF (17 of it to
+d1ap / d1an, inside the M1 units), gb_p / gb_n 35 / 34 fF; xap / xbp / xan / xbn 12.2 / 13.3 / 12.2 / 13.4 fF;
+d1ap / d1bp / d1an / d1bn 63 / 60 / 60 / 58 fF (each side's interleaved sink units spread its d1 bus over the whole
+row). Buses and columns sit 0.6 um apart (0.26 um cost follower A 2.6 deg of margin in the
 first round). Two earlier cuts of this round, from the same extraction: with every column at the block's sides the
 buses ran out to them: x 26-32 fF (9 fF between xap and xbp, whose columns ran side by side), ga/gb 51-55 fF with
 17 fF between gb_p and gb_n; with the cascode row moved up beside the vdd row (still side columns) x 21-26 fF.
-Whole pga at tt (signoff sim signoff/pga.toml fvs and ac, pga_quad extracted, the other blocks' schematics): the
-follower loops cross at 589 / 442 MHz with 67.9 / 71.0 deg (A / B) on this extraction, against 629 / 467 MHz and
-67.5 / 70.7 deg with this block's schematic; bw_lo 690 MHz against 752 (0.26 / 0.36 dB of passband peaking),
-bw_hi 369 against 362 MHz, gains unchanged (1.965 / 4.579). The side-column cut gave 550 / 417 MHz, 66.7 / 70.3 deg.
+Whole pga on this extraction (signoff sim signoff/pga.toml fvs, pga_quad extracted, the other blocks' schematics):
+the follower loops cross at 713 / 505 MHz with 64.0 / 69.3 deg (A / B) at fs_hot, 757 / 568 MHz with 60.1 / 61.8 deg
+at sf_hot and 485 / 377 MHz with 72.2 / 72.6 deg at ff_cold.
 """
 import os
 import sys
@@ -70,7 +73,10 @@ OUT = os.path.join(ROOT, "build", "gds", "pga_fvs.gds")
 M1_A = ("20u", "0.3u", 4)   # follower A's M1: 6 units of 4 fingers of 5 um
 M1_B = ("14u", "0.7u", 2)   # follower B's M1: 4 units of 2 fingers of 7 um
 UNITS = {"a": 6, "b": 4}
-SINK = {"a": ("80u", "2u", 16), "b": ("95u", "2u", 19)}      # sinks, one instance each (units of the ibn diode)
+SINK = {"a": ("10u", "2u", 2), "b": ("10u", "2.5u", 2)}     # sink pairs on a shared drain: A 8, B 9 (+1 single)
+SINK_UNITS = {"a": 8, "b": 9}
+SINK_ONE = ("5u", "2.5u", 1)                                 # B's odd unit, one finger
+SINK_BIAS = {"a": "ibn", "b": "ibnb"}
 CASC = ("20u", "0.2u", 4)                                    # NMOS folded cascode Mc
 PSRC = ("24u", "1u", 6)                                      # PMOS fold source Mp (units of the ibp diode)
 FB = {"a": ("16u", "0.13u", 4), "b": ("32u", "0.13u", 8)}    # PMOS feedback device Mf
@@ -79,6 +85,7 @@ CAP = ("200u", "2u", 40)                                     # NMOS gate capacit
 DEVICES = {
     "Mdp": ("pmos", "ibp", "ibp", "vdd", "vdd", "4u", "1u", 1),
     "Mdn": ("nmos", "ibn", "ibn", "vss", "vss", "5u", "2u", 1),
+    "Mdnb": ("nmos", "ibnb", "ibnb", "vss", "vss", "5u", "2.5u", 1),
     "Mvb": ("pmos", "vc", "ibp", "vdd", "vdd", "4u", "1u", 1),
     "Mv2": ("nmos", "vc", "vc", "vm", "vss", "4u", "0.2u", 1),
     "Mv1": ("nmos", "vm", "vm", "vss", "vss", "10u", "2u", 2),
@@ -90,14 +97,17 @@ for side, inp in (("p", "inp"), ("n", "inn")):
         out = f"g{f}_{side}"
         for u in range(1, UNITS[f] + 1):
             DEVICES[f"M1{k}{u}"] = ("pmos", f"d1{k}", inp, out, out) + (M1_A if f == "a" else M1_B)
-        DEVICES[f"Ms{k}"] = ("nmos", f"d1{k}", "ibn", "vss", "vss") + SINK[f]
+        for u in range(1, SINK_UNITS[f] + 1):
+            DEVICES[f"Ms{k}{u}"] = ("nmos", f"d1{k}", SINK_BIAS[f], "vss", "vss") + SINK[f]
+        if f == "b":
+            DEVICES[f"Ms{k}10"] = ("nmos", f"d1{k}", SINK_BIAS[f], "vss", "vss") + SINK_ONE
         DEVICES[f"Mc{k}"] = ("nmos", f"x{k}", "vc", f"d1{k}", "vss") + CASC
         DEVICES[f"Mp{k}"] = ("pmos", f"x{k}", "ibp", "vdd", "vdd") + PSRC
         DEVICES[f"Mf{k}"] = ("pmos", out, f"x{k}", "vdd", "vdd") + FB[f]
         DEVICES[f"R{k}"] = ("rppd", f"r{k}", f"x{k}") + RX[f]
         DEVICES[f"C{k}"] = ("nmos", "vss", f"r{k}", "vss", "vss") + CAP
 
-PORTS = ["vdd", "vss", "inp", "inn", "ga_p", "gb_p", "ga_n", "gb_n", "ibp", "ibn"]
+PORTS = ["vdd", "vss", "inp", "inn", "ga_p", "gb_p", "ga_n", "gb_n", "ibp", "ibn", "ibnb"]
 
 
 def dummy(like, net, ng=1):
@@ -120,24 +130,45 @@ def island(k, units, mirror=False):
     return items[::-1] if mirror else items
 
 
+SINK_COUNT = {}
+
+
+def sinks(f, pattern):
+    """Follower f's sink row from a pattern: P / N a pair unit of the inp / inn side, p / n the single unit (B), | a
+    tie; pair units numbered on from the rows before, a one-finger dummy and a tie at each end."""
+    count = SINK_COUNT.setdefault(f, {"p": 0, "n": 0})
+    items = [tap("vss"), dummy(f"Ms{f}p1", "vss", 1)]
+    for c in pattern:
+        if c == "|":
+            items.append(tap("vss"))
+        elif c in "PN":
+            side = c.lower()
+            count[side] += 1
+            items.append(f"Ms{f}{side}{count[side]}")
+        else:
+            items.append(f"Ms{f}{c}10")
+    return items + [dummy(f"Ms{f}p1", "vss", 1), tap("vss")]
+
+
 # ---- floor plan: rows bottom to top, (type, gate side, items) -----------------------------------------------------
 # Every row is a mirror image about the block's vertical axis, p side left, n side right (the follower rows cross
 # over: the upper is the lower one's mirror). The capacitors one to a row (40 fingers, ~96 um), the rows of a pair
 # facing each other across a vss-only channel (its tie strip). The M1 units in two rows, a 2 x 2 common centroid of
 # islands: ap's units sit at the left end of the lower row and the right end of the upper, an's the other way round,
-# and B's likewise inside them, so that each follower's centroid is the array's centre. The sinks are single
-# instances (cells/pga_fvs.spice): each pair side by side, mirrored about the centre, dummies at the row's ends.
+# and B's likewise inside them, so that each follower's centroid is the array's centre. Sink units interleaved:
+# B's over two rows (the upper the lower one's mirror with the sides swapped), A's PNNP in one row with ties between.
 ROWS = [
     ("nmos", "down", [tap("vss"), "Cap", tap("vss")]),
     ("nmos", "up", [tap("vss"), "Can", tap("vss")]),
     ("nmos", "down", [tap("vss"), "Cbp", tap("vss")]),
     ("nmos", "up", [tap("vss"), "Cbn", tap("vss")]),
-    ("nmos", "up", [tap("vss"), dummy("Msbp", "vss"), "Msbp", tap("vss"), "Msbn", dummy("Msbp", "vss"), tap("vss")]),
-    ("nmos", "down", [tap("vss"), dummy("Msap", "vss"), "Msap", tap("vss"), "Msan", dummy("Msap", "vss"), tap("vss")]),
+    ("nmos", "down", sinks("b", "PNPNPNnPNP")),
+    ("nmos", "up", sinks("b", "NPNpPNPNPN")),
+    ("nmos", "down", sinks("a", "PNNP|PNNP|PNNP|PNNP")),
     ("pmos", "up", island("ap", [1, 2, 3]) + island("bp", [1, 2]) + island("bn", [1, 2]) + island("an", [1, 2, 3])),
     ("pmos", "down", island("an", [4, 5, 6], True) + island("bn", [3, 4], True) + island("bp", [3, 4], True)
      + island("ap", [4, 5, 6], True)),
-    ("nmos", "down", [tap("vss"), "Rap", "Mcap", "Mcbp", "Rbp", "Mv1", "Mv2", tap("vss"), "Mdn", "Rbn", "Mcbn",
+    ("nmos", "down", [tap("vss"), "Rap", "Mcap", "Mcbp", "Rbp", "Mv1", "Mv2", tap("vss"), "Mdn", "Mdnb", "Rbn", "Mcbn",
                       "Mcan", "Ran", tap("vss")]),
     ("pmos", "up", [tap("vdd"), "Mpap", "Mfap", "Mpbp", "Mfbp", "Mvb", tap("vdd"), "Mdp", "Mfbn", "Mpbn", "Mfan",
                     "Mpan", tap("vdd")]),

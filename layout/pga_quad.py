@@ -5,9 +5,9 @@
 writes build/gds/pga_quad.gds. LVS (signoff's Magic + netgen) holds it to the schematic.
 
 Floor plan, bottom to top: substrate-tie ring around everything; the tail in two rows of 48 fingers of 5u/0.35u
-(one PCell each) with its diode finger at the end of the lower row; a dummy row; the 4 x 4 array of quad units in
-two mirrored row pairs, each pair sharing a gate channel between its rows; a dummy row. Dummy columns (two fingers
-each) close the array at the sides. All dummies have gate, source and drain on vss (LVS drops them).
+(one PCell each), its diode finger and then a dummy finger at the end of the lower row; a dummy row; the 4 x 4 array
+of quad units in two mirrored row pairs, each pair sharing a gate channel between its rows; a dummy row. Dummy
+columns (two fingers each) close the array at the sides. All dummies have gate, source and drain on vss (LVS drops them).
 
 Common centroid: the four devices M1..M4, four units each (nmos 20u/0.8u, ng=4), in a 4 x 4 Latin square that is
 point-symmetric about the array's centre: every device has one unit in each row and each column, so its centroid
@@ -114,18 +114,19 @@ def main():
         """A box from x0 to x1 between two heights measured from the row's active edge (see Y)."""
         return d.box(layer, x0, *span(row, r0, r1)[:1], x1, span(row, r0, r1)[1])
 
-    def gate_strap(x, cell, row, m1_x=None):
-        """Poly strap over the gate fingers with a contact on each, Metal1 over it. Returns the Metal1 bar's x."""
+    def gate_strap(x, cell, row, m1_x=None, top=FINGER_H):
+        """Poly strap over the gate fingers with a contact on each, Metal1 over it, its lower edge at `top` above
+        the row's active edge. Returns the Metal1 bar's x."""
         gates = d.shapes_of(cell, "GatPoly")
         g0, g1 = x + gates[0].left, x + gates[-1].right
         h = d.active_of(cell).height()  # a shorter device (the diode) sits on the row's lower edge
         for g in gates:
-            hbox("GatPoly", x + g.left, x + g.right, row, h - 0.05, FINGER_H + BAR[0])
+            hbox("GatPoly", x + g.left, x + g.right, row, h - 0.05, top + BAR[0])
             c = x + g.center().x
-            hbox("Cont", c - 0.08, c + 0.08, row, FINGER_H + 0.52, FINGER_H + 0.68)
-        hbox("GatPoly", g0, g1, row, FINGER_H + BAR[0], FINGER_H + BAR[1])
+            hbox("Cont", c - 0.08, c + 0.08, row, top + 0.52, top + 0.68)
+        hbox("GatPoly", g0, g1, row, top + BAR[0], top + BAR[1])
         bx0, bx1 = m1_x or (g0, g1)
-        hbox("Metal1", bx0, bx1, row, FINGER_H + M1BAR[0], FINGER_H + M1BAR[1])
+        hbox("Metal1", bx0, bx1, row, top + M1BAR[0], top + M1BAR[1])
         return bx0, bx1
 
     def strips(x, cell):
@@ -135,14 +136,15 @@ def main():
     def widen(row, xc, r0=0.0, r1=FINGER_H):
         hbox("Metal1", xc - STRIP_W / 2, xc + STRIP_W / 2, row, r0, r1)
 
-    def dummy(x, cell, row, bar_x=None):
+    def dummy(x, cell, row, bar_x=None, top=FINGER_H):
         """A dummy unit: strips run up to the strap's Metal1, so gate, source and drain are one net (vss)."""
         d.place(cell, x, row[0], flip=not row[1])
         xc_all = strips(x, cell)
         lo, hi = bar_x or (x + d.shapes_of(cell, "GatPoly")[0].left, x + d.shapes_of(cell, "GatPoly")[-1].right)
-        gate_strap(x, cell, row, (min(lo, xc_all[0] - STRIP_W / 2), max(hi, xc_all[-1] + STRIP_W / 2)))
+        gate_strap(x, cell, row, (min(lo, xc_all[0] - STRIP_W / 2), max(hi, xc_all[-1] + STRIP_W / 2)), top)
         for xc in xc_all:
-            widen(row, xc, 0.0, FINGER_H + M1BAR[0] + 0.05)
+            widen(row, xc, 0.0, top + M1BAR[0] + 0.05)
+        return xc_all
 
     # ---- the array -------------------------------------------------------------------------------------------
     # track of each net in each row; gate tracks of each channel (from the lower row of the pair upward)
@@ -225,6 +227,7 @@ def main():
     part = d.variant("nmos", TAIL_PART)
     diode = d.variant("nmos", DIODE)
     part_w = d.active_of(part).width()
+    diode_w, diode_h = d.active_of(diode).width(), d.active_of(diode).height()
     tail_x = width / 2 - part_w / 2
     top_of_tail = Y(dummy_bottom, FINGER_H + BAR[1]) - 0.9  # poly strap of the dummy row, then a gap
     tail_rows = []
@@ -238,6 +241,7 @@ def main():
         d.place(part, tail_x, row[0])
         last = p == TAIL_PARTS - 1
         diode_x = tail_x + part_w + UNIT_GAP
+        end_x = diode_x + diode_w + UNIT_GAP  # the diode's dummy
         xs_strips = strips(tail_x, part)
         if last:  # the diode finger at the end of the lower row, its gate in the same poly strap
             d.place(diode, diode_x, row[0])
@@ -250,7 +254,7 @@ def main():
         for net, (r0, r1) in TAIL_TRACKS.items():
             t0, t1 = span(row, r0, r1)
             x0 = bus(net, False)[0] if net == "vs_q" else vss_bus[False][0]
-            x1 = bus(net, True)[1] if net == "vs_q" else max(vss_bus[True][1], diode_x + 0.6 if last else 0)
+            x1 = bus(net, True)[1] if net == "vs_q" else max(vss_bus[True][1], end_x + diode_w + 0.1 if last else 0)
             d.box("Metal2", x0, t0, x1, t1)
             for right in (False, True):
                 bx0, bx1 = bus(net, right) if net == "vs_q" else vss_bus[right]
@@ -271,6 +275,10 @@ def main():
             t0, t1 = span(row, *TAIL_TRACKS["vss"])
             d.cuts("Via1", ds - STRIP_W / 2, t0, ds + STRIP_W / 2, t1)
             widen(row, dd, 0.0, FINGER_H + M1BAR[0] + 0.05)  # drain up to the strap: the diode's gate-drain short
+            # The diode's dummy has its strap just above its own active, under the tail strap's Metal1 that
+            # runs over it to the itail column; its strips drop to the vss track.
+            for xc in dummy(end_x, diode, row, top=diode_h):
+                d.cuts("Via1", xc - STRIP_W / 2, t0, xc + STRIP_W / 2, t1)
         # the strap's Metal1 meets the itail Metal2 column
         m0, m1 = span(row, FINGER_H + M1BAR[0], FINGER_H + M1BAR[1])
         d.cuts("Via1", strap_x[0], m0, strap_x[1], m1)
@@ -304,7 +312,7 @@ def main():
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     d.write(OUT)
     print(f"pga_quad: {ring_x1 - ring_x0:.2f} x {ring_y1 - ring_y0:.2f} um = {(ring_x1 - ring_x0) * (ring_y1 - ring_y0):.0f} um^2; "
-          f"Via1 cuts on strips: " + ", ".join(f"{k} {v}" for k, v in sorted(vias.items())) + f"; wrote {OUT}")
+          f"Via1 cuts on strips: " + ", ".join(f"{k} {v}" for k, v in sorted(vias.items())) + f"; wrote {os.path.relpath(OUT, ROOT)}")
 
 
 main()

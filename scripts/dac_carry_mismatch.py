@@ -1,4 +1,4 @@
-"""Issue-4 case 5: fixed-seed mismatch run of the trim DAC's carry step (word -1 -> 0, where cell 32
+"""Second review, case 5: fixed-seed mismatch run of the trim DAC's carry step (word -1 -> 0, where cell 32
 replaces cells 1..16). benches/dac_check.sp (the DAC alone, tt) is run once for each seed 1..30 with the
 kit's mismatch models (mos_tt_mismatch, .option seed=N), outputs at 0.60 V; the carry step and the smallest
 step of any word are read in units of the nominal step 2*I_u. Prints each seed and the mean and sigma.

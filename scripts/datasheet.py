@@ -9,6 +9,7 @@ Reads, and fails on anything missing or garbled (no datasheet is written from a 
   RUN/spec/offset/<corner>_sample_<n>/post.log    the 30 seeds' offsets at each corner
   RUN/spec/cmfb/<corner>/cm_{v,i}{0,1}.dat, RUN/spec/fvs/<corner>/fvs_{a,b}_{v,i}.dat    the loop gains
   RUN/spec/model/<corner>/params.txt, tr_ac_hi.dat    the model's parameters, the load's capacitance
+  RUN/spec/idd/<corner>_temp_27_vdd_1.2/post.log, RUN/spec/startup/<corner>/post.log    the supply current
   docs/runs/model_records.txt            THD against amplitude (make model-records)
   docs/datasheet_template.md             the text; each {{NAME}} marker is replaced by a generated part
 and signoff/pga.limits.toml (the rows' limits). Writes docs/datasheet.md and docs/plots/ds_gain.png, ds_thd.png,
@@ -19,6 +20,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -230,6 +232,37 @@ def offsets(run):
     return out
 
 
+def post_figure(path, name):
+    """The one figure NAME that a bench's post.log printed."""
+    if not os.path.isfile(path):
+        raise SheetError(f"missing {path}")
+    m = re.findall(rf"(?m)^{name} = (\S+)$", open(path).read())
+    if len(m) != 1:
+        raise SheetError(f"{path}: want one {name} line")
+    try:
+        return float(m[0])
+    except ValueError:
+        raise SheetError(f"{path}: not a number: {m[0]}")
+
+
+def read_corners(path):
+    with open(path, "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def supply_table(run, corners):
+    """Supply current at 1.20 V, 27 C (idd bench) and at each corner's own supply and temperature (start-up
+    bench, after the ramp), one row a corner."""
+    lines = ["| corner | process | at 1.20 V, 27 C (mA) | at the corner's supply and temperature (mA) |",
+             "|---|---|---|---|"]
+    for c in CORNERS:
+        idd = post_figure(os.path.join(run, "spec", "idd", f"{c}_temp_27_vdd_1.2", "post.log"), "idd_ma")
+        hot = post_figure(os.path.join(run, "spec", "startup", c, "post.log"), "idd_final_ma")
+        k = corners[c]
+        lines.append(f"| {c} | {k['process']}, {k['vdd']:.2f} V, {k['temp']} C | {idd:.2f} | {hot - 0.1:.2f} |")
+    return "\n".join(lines)
+
+
 def plot_offset(offs):
     fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     bins = np.linspace(-16, 16, 33)
@@ -296,12 +329,13 @@ def main(argv):
         plot_offset(offs)
         plot_loops(run)
         c_load = load_capacitance(run)
+        supply = supply_table(run, read_corners(os.path.join(ROOT, "signoff", "pga.limits.toml")))
         sig = " / ".join(f"{np.std(offs[c], ddof=1):.2f}" for c in CORNERS)
         rows, missed = rows_table(vals, units, specs)
         parts = {"MISSED": "; ".join(missed) if missed else "none",
                  "ROWS": rows, "MODEL": model_table(params),
                  "LOAD_FF": f"{c_load * 1e15:.0f}", "EQ_FF": f"{c_load * 1e15 - 150:.0f}",
-                 "OFFSET_SIGMA": sig, "RECORDS": head}
+                 "OFFSET_SIGMA": sig, "RECORDS": head, "SUPPLY": supply}
         text = fill(TEMPLATE, parts)
     except (SheetError, measure.MeasureError, rt.TableError, OSError) as e:
         print(f"datasheet: {e}", file=sys.stderr)

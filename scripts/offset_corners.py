@@ -1,4 +1,4 @@
-"""Issue-4 case 3: the offset bench's 30 fixed seeds at every locked corner, not only at tt (the sign-off
+"""Second review, case 3: the offset bench's 30 fixed seeds at every locked corner, not only at tt (the sign-off
 tool runs a sampled row at its typical corner). benches/offset.sp with its post script
 (benches/post/measure.py offset) is run through scripts/run_deck.py for seeds 1..30 at each corner; the
 sigma of the input-referred offset is printed for each corner. A run that fails is counted and makes the

@@ -20,12 +20,12 @@ from quad_thd_sweep import quasi_static_thd  # noqa: E402
 DECK = """quad alone at the cell's own Vb and tail
 .param vid=0 vb=0.125 vg=0.8
 Vdd vdd 0 {vdd}
-Xb vdd 0 skf skc skm srf srm itail itp itn pga_bias
+Xb vdd 0 skf skc skm srf srm itail itp itn srfb pga_bias
 * the followers, for their Vb only (inputs at 0.30 V through 50 ohm; outputs unloaded at DC)
 Vi in 0 0.3
 Rp in inp 50
 Rn in inn 50
-Xf vdd 0 inp inn ga_p gb_p ga_n gb_n skf srf pga_fvs
+Xf vdd 0 inp inn ga_p gb_p ga_n gb_n skf srf srfb pga_fvs
 * consumers of the bias outputs the quad does not use: the load's diodes
 XDc skc skc vdd vdd sg13_lv_pmos w=1.2u l=0.15u ng=1
 XDm skm skm vdd vdd sg13_lv_pmos w=3.2u l=0.25u ng=1

@@ -77,7 +77,8 @@ def run(deck, corner, seed=0, params=(), cells_dir=None, figures=True):
         f.write(log)
     found = re.findall(r"(?m)^(\w+)\s+=\s+(-?[\d.]+(?:[eE][-+]?\d+)?)\s*$", log)
     if done.returncode != 0 or re.search(r"(?m)^Error\b", log) or (figures and not found):
-        raise RuntimeError(f"{deck} at {c['name']}: ngspice failed or printed no figure; see {folder}/run.log")
+        raise RuntimeError(f"{deck} at {c['name']}: ngspice failed or printed no figure; see "
+                           f"{os.path.relpath(folder, ROOT)}/run.log")
     return {k: float(v) for k, v in found}, folder
 
 
@@ -93,7 +94,8 @@ def main():
     except (RuntimeError, KeyError) as e:
         print(f"run_deck: {e}", file=sys.stderr)
         return 1
-    print(f"# {a.deck} at {a.corner}" + (f", mismatch seed {a.seed}" if a.seed else "") + f" (schematic); run in {folder}")
+    where = os.path.relpath(folder, ROOT)
+    print(f"# {a.deck} at {a.corner}" + (f", mismatch seed {a.seed}" if a.seed else "") + f" (schematic); run in {where}")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0

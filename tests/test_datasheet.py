@@ -117,3 +117,42 @@ def test_fill_needs_every_marker_and_leaves_none(tmp_path):
         datasheet.fill(str(t), {"ROWS": "1"})                      # {{MODEL}} left
     with pytest.raises(datasheet.SheetError):
         datasheet.fill(str(t), {"ROWS": "1", "MODEL": "2", "LOAD_FF": "3"})   # a marker the text lacks
+
+
+def write_supply_run(root, idd, final):
+    for c in datasheet.CORNERS:
+        d = root / "spec" / "idd" / f"{c}_temp_27_vdd_1.2"
+        d.mkdir(parents=True)
+        (d / "post.log").write_text(f"load_ma = 4.0\nidd_ma = {idd[c]}\n")
+        d = root / "spec" / "startup" / c
+        d.mkdir(parents=True)
+        (d / "post.log").write_text(f"idd_final_ma = {final[c]}\nsettle_us = 0\n")
+
+
+CORNERS_TOML = {c: {"process": c.split("_")[0], "vdd": 1.2, "temp": 27} for c in datasheet.CORNERS}
+
+
+def test_supply_table_known_values_per_corner(tmp_path):
+    idd = {c: 5.0 + k / 10 for k, c in enumerate(datasheet.CORNERS)}
+    final = {c: 7.0 - k / 10 for k, c in enumerate(datasheet.CORNERS)}
+    write_supply_run(tmp_path, idd, final)
+    lines = datasheet.supply_table(str(tmp_path), CORNERS_TOML).splitlines()[2:]
+    assert [ln.split("|")[1].strip() for ln in lines] == datasheet.CORNERS
+    for k, ln in enumerate(lines):
+        cells = [x.strip() for x in ln.split("|")]
+        assert float(cells[3]) == pytest.approx(5.0 + k / 10)
+        assert float(cells[4]) == pytest.approx(6.9 - k / 10)   # the 0.1 mA reference taken off
+
+
+def test_supply_table_missing_or_garbled_fails(tmp_path):
+    idd = {c: 5.5 for c in datasheet.CORNERS}
+    write_supply_run(tmp_path, idd, idd)
+    (tmp_path / "spec" / "startup" / "ff_cold" / "post.log").unlink()
+    with pytest.raises(datasheet.SheetError):
+        datasheet.supply_table(str(tmp_path), CORNERS_TOML)
+    (tmp_path / "spec" / "startup" / "ff_cold" / "post.log").write_text("idd_final_ma = n/a\n")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.supply_table(str(tmp_path), CORNERS_TOML)
+    (tmp_path / "spec" / "startup" / "ff_cold" / "post.log").write_text("idd_final_ma = 1\nidd_final_ma = 2\n")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.supply_table(str(tmp_path), CORNERS_TOML)

@@ -301,8 +301,9 @@ def test_post_startup_dead_bias_fails_the_row(tmp_path, capsys):
 
 def test_post_idd_sums_shares(tmp_path, capsys):
     t = np.linspace(0, 250e-9, 251)
-    write_table(tmp_path / "idd.dat", ["time", "i_bias", "i_fvs", "i_load"],
-                [t, np.full_like(t, 0.2e-3), np.full_like(t, 0.6e-3), np.full_like(t, 3.7e-3)])
+    given = {"bias": 0.2e-3, "fvs": 0.6e-3, "load": 3.7e-3}
+    write_table(tmp_path / "idd.dat", ["time"] + ["i_" + n for n in m.IDD_SHARES],
+                [t] + [np.full_like(t, given.get(n, 0.0)) for n in m.IDD_SHARES])
     m.post_idd(str(tmp_path))
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())
     assert float(out["idd_ma"]) == pytest.approx(4.5)
@@ -511,3 +512,325 @@ def test_post_headroom_known_margins_and_cascode_currents(tmp_path, capsys):
     (tmp_path / "show_m32.txt").unlink()
     with pytest.raises(m.MeasureError):
         m.post_headroom(str(tmp_path), top=str(top))
+
+
+# --- start-up: the later of the two settlings ------------------------------------------------------------
+def startup_run_apart(tmp_path, i_final, c_final, t_idd, t_cm):
+    t = np.linspace(0, 15e-6, 15001)
+    idd = np.where(t < 10e-6 + t_idd, i_final * 0.5, i_final)
+    voc = np.where(t < 10e-6 + t_cm, 0.3, c_final)
+    write_table(tmp_path / "startup.dat", ["time", "idd", "voc"], [t, idd, voc])
+    write_params(tmp_path / "startup_win.txt", {"t_ramp": 10e-6, "idd_min": 2.5e-3, "cm_tol": 0.05})
+
+
+def figures(capsys):
+    return {k: float(v) for k, v in (ln.split(" = ") for ln in capsys.readouterr().out.strip().splitlines())}
+
+
+@pytest.mark.parametrize("t_idd,t_cm,later", [(0.4e-6, 2.5e-6, 2.5), (2.5e-6, 0.4e-6, 2.5),
+                                              (1.7e-6, 0.9e-6, 1.7), (0.9e-6, 1.7e-6, 1.7)])
+def test_post_startup_reports_the_later_settling(tmp_path, capsys, t_idd, t_cm, later):
+    startup_run_apart(tmp_path, 5e-3, 0.60, t_idd, t_cm)
+    m.post_startup(str(tmp_path))
+    out = figures(capsys)
+    assert out["settle_us"] == pytest.approx(later, abs=0.01)
+    assert out["idd_final_ma"] == pytest.approx(5.0, rel=1e-6)
+    assert out["vocm_final_v"] == pytest.approx(0.60, abs=1e-9)
+
+
+@pytest.mark.parametrize("i_final,c_final", [(0.05e-3, 0.02), (2.0e-3, 0.60), (5e-3, 0.66), (5e-3, 0.54)])
+def test_post_startup_never_started_reads_1000(tmp_path, capsys, i_final, c_final):
+    # current below idd_min with the common mode right, or the common mode off by more than cm_tol either way
+    startup_run_apart(tmp_path, i_final, c_final, 0.0, 0.0)
+    m.post_startup(str(tmp_path))
+    assert figures(capsys)["settle_us"] >= 1000
+
+
+def test_post_startup_bad_inputs_fail(tmp_path):
+    startup_run_apart(tmp_path, 5e-3, 0.60, 1e-6, 1e-6)
+    (tmp_path / "startup_win.txt").unlink()
+    with pytest.raises(m.MeasureError):
+        m.post_startup(str(tmp_path))
+    startup_run_apart(tmp_path, 5e-3, 0.60, 1e-6, 1e-6)
+    write_params(tmp_path / "startup_win.txt", {"t_ramp": 10e-6, "idd_min": 2.5e-3})
+    with pytest.raises(m.MeasureError):
+        m.post_startup(str(tmp_path))
+    t = np.linspace(0, 15e-6, 101)
+    write_table(tmp_path / "startup.dat", ["time", "idd"], [t, np.full_like(t, 5e-3)])
+    write_params(tmp_path / "startup_win.txt", {"t_ramp": 10e-6, "idd_min": 2.5e-3, "cm_tol": 0.05})
+    with pytest.raises(m.MeasureError):
+        m.post_startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("which", ["idd", "voc"])
+def test_post_startup_still_ringing_at_the_end_reads_1000(tmp_path, capsys, which):
+    # ringing to the end of the run, back inside its band on the last sample
+    t = np.linspace(0, 15e-6, 15001)
+    ring = np.sin(2 * math.pi * t / 0.3e-6)
+    idd = 5e-3 * (1 + 0.1 * ring) if which == "idd" else np.full_like(t, 5e-3)
+    voc = 0.6 + 0.03 * ring if which == "voc" else np.full_like(t, 0.6)
+    write_table(tmp_path / "startup.dat", ["time", "idd", "voc"], [t, idd, voc])
+    write_params(tmp_path / "startup_win.txt", {"t_ramp": 10e-6, "idd_min": 2.5e-3, "cm_tol": 0.05})
+    m.post_startup(str(tmp_path))
+    assert figures(capsys)["settle_us"] >= 1000
+
+
+# --- thd bench, whole ------------------------------------------------------------------------------------
+def thd_wave(amplitude, harmonic, ratio, f0=50e6):
+    """8 periods of amplitude*(cos x + ratio*cos(harmonic*x)), with a large start-up swing in the first 4 that
+    the analysed window must leave out. Returns (t, vod, thd in dBc, vpp of the last 4 periods)."""
+    t = np.linspace(0, 8 / f0, 16001)
+    x = 2 * math.pi * f0 * t
+    vod = amplitude * (np.cos(x) + ratio * np.cos(harmonic * x))
+    vod = vod + np.where(t < 3 / f0, 0.5 * np.sin(x / 3), 0.0)
+    # cosines: the peaks sit at x = 0 and pi, where the odd harmonic adds to both and the even one to neither
+    vpp = 2 * amplitude * (1 + ratio if harmonic % 2 else 1)
+    return t, vod, 20 * math.log10(ratio), vpp
+
+
+def thd_run(tmp_path, lo, hi, over=None):
+    import test_headroom as th
+    for tag, wave in (("lo", lo), ("hi", hi)):
+        t, vod, _, _ = wave
+        write_table(tmp_path / f"thd_{tag}.dat", ["time", "vod"], [t, vod])
+    (tmp_path / "cells.spice").write_text(th.QUAD)
+    top = tmp_path / "top.spice"
+    top.write_text(th.TOP)
+    devs = th.h.classify(th.QUAD, th.TOP, blocks=("pga_quad",))
+    (tmp_path / "show_thd.txt").write_text(th.show_text(th.values(devs, over)))
+    return str(top)
+
+
+@pytest.mark.parametrize("order", ["lo_worse", "hi_worse"])
+def test_post_thd_known_ranges_not_swapped(tmp_path, capsys, order):
+    a = thd_wave(0.30, 3, 0.01)       # -40 dBc, 0.606 Vpp
+    b = thd_wave(0.32, 2, 0.003)      # -50.5 dBc, 0.640 Vpp
+    lo, hi = (a, b) if order == "lo_worse" else (b, a)
+    top = thd_run(tmp_path, lo, hi)
+    m.post_thd(str(tmp_path), top=top)
+    out = figures(capsys)
+    assert out["thd_lo_dbc"] == pytest.approx(lo[2], abs=0.05)
+    assert out["thd_hi_dbc"] == pytest.approx(hi[2], abs=0.05)
+    assert out["vpp_lo_v"] == pytest.approx(lo[3], rel=2e-3)
+    assert out["vpp_hi_v"] == pytest.approx(hi[3], rel=2e-3)
+
+
+@pytest.mark.parametrize("over,weakest", [({"x1": {"vgt": 0.015}, "x4": {"vgt": 0.06}}, 0.015),
+                                          ({"x1": {"vgt": 0.06}, "x4": {"vgt": 0.025}}, 0.025),
+                                          ({"x3": {"vgt": -0.02}, "x2": {"vgt": 0.01}}, -0.02)])
+def test_post_thd_weakest_quad_overdrive_both_orders(tmp_path, capsys, over, weakest):
+    # the tail (x5), the dummy (x6) and the diode (x7) are not quad devices: their values never count
+    over = dict(over, x5={"vgt": -0.3}, x6={"vgt": -0.5}, x7={"vgt": -0.4})
+    top = thd_run(tmp_path, thd_wave(0.3, 3, 0.01), thd_wave(0.3, 3, 0.01), over)
+    m.post_thd(str(tmp_path), top=top)
+    assert figures(capsys)["q_weak_ov_v"] == pytest.approx(weakest)
+
+
+@pytest.mark.parametrize("gone", ["thd_lo.dat", "thd_hi.dat", "cells.spice", "show_thd.txt"])
+def test_post_thd_missing_file_fails(tmp_path, gone):
+    top = thd_run(tmp_path, thd_wave(0.3, 3, 0.01), thd_wave(0.3, 3, 0.01))
+    (tmp_path / gone).unlink()
+    with pytest.raises(m.MeasureError):
+        m.post_thd(str(tmp_path), top=top)
+
+
+def test_post_thd_garbled_inputs_fail(tmp_path):
+    top = thd_run(tmp_path, thd_wave(0.3, 3, 0.01), thd_wave(0.3, 3, 0.01))
+    t = np.linspace(0, 160e-9, 1601)
+    write_table(tmp_path / "thd_hi.dat", ["time", "v_out"], [t, np.sin(2 * math.pi * 50e6 * t)])
+    with pytest.raises(m.MeasureError):
+        m.post_thd(str(tmp_path), top=top)  # no vod column
+    write_table(tmp_path / "thd_hi.dat", ["time", "vod"], [t[:400], np.sin(2 * math.pi * 50e6 * t[:400])])
+    with pytest.raises(m.MeasureError):
+        m.post_thd(str(tmp_path), top=top)  # shorter than the four analysed periods
+    top = thd_run(tmp_path, thd_wave(0.3, 3, 0.01), thd_wave(0.3, 3, 0.01))
+    text = (tmp_path / "show_thd.txt").read_text()
+    (tmp_path / "show_thd.txt").write_text(text.replace("0.1 ", "0.1x ", 1))
+    with pytest.raises(m.MeasureError):
+        m.post_thd(str(tmp_path), top=top)
+
+
+# --- bandwidth of a peaked response ------------------------------------------------------------------------
+def test_bandwidth_peaked_two_pole_q_1p56():
+    q, fn, f_ref = 1.56, 1.3e9, 10e6
+    f = np.logspace(6, math.log10(20e9), 40 * 4 + int(40 * math.log10(20)) + 1)  # the ac bench's sweep
+    s = 1j * f / fn
+    h = 2.0 / (s * s + s / q + 1)
+    # |h|^2 = 4 / ((1 - u^2)^2 + u^2 / q^2), u = f / fn; the -3 dB point halves |h(f_ref)|^2
+    ur = f_ref / fn
+    dref = (1 - ur ** 2) ** 2 + ur ** 2 / q ** 2
+    b = 2 - 1 / q ** 2
+    x = (b + math.sqrt(b * b - 4 * (1 - 2 * dref))) / 2
+    want = fn * math.sqrt(x)
+    assert 1.40 < want / fn < 1.45
+    assert m.bandwidth_3db(f, h, f_ref) == pytest.approx(want, rel=0.01)
+    # the peak stands above the reference: the answer is the fall past it, not the pole
+    assert m.bandwidth_3db(f, h, f_ref) > 1.3 * fn
+
+
+# --- CMFB margins from the two injections -----------------------------------------------------------------
+def loop_with_margin(f, pm_deg, fc, p1=100e3):
+    """A two-pole loop gain with its unity crossover at fc and its phase margin exactly pm_deg."""
+    second = 180.0 - pm_deg - math.degrees(math.atan(fc / p1))
+    p2 = fc / math.tan(math.radians(second))
+    a0 = math.hypot(1, fc / p1) * math.hypot(1, fc / p2)
+    return a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def injections(f, loop, zs=2e3, c_load=1e-12):
+    """(T_v, I_series) of Middlebrook's two injections at a break with a driver of source impedance zs and a
+    capacitive load: the driver's open-circuit gain is chosen so that the loaded loop gain is `loop`."""
+    zl = 1 / (2j * math.pi * f * c_load)
+    a = loop * (zs + zl) / zl
+    return a + zs / zl, -zs / (zs + (1 + a) * zl)
+
+
+@pytest.mark.parametrize("pm_lo,pm_hi", [(60.0, 70.0), (70.0, 60.0), (56.0, 48.0)])
+def test_post_cmfb_known_phase_margins(tmp_path, capsys, pm_lo, pm_hi):
+    f = np.logspace(4, 10, 6 * 40 + 1)  # the cmfb bench's sweep
+    fcs = {"lo": 40e6, "hi": 70e6}
+    for k, (tag, pm) in enumerate((("lo", pm_lo), ("hi", pm_hi))):
+        tv, ii = injections(f, loop_with_margin(f, pm, fcs[tag]))
+        # the voltage injection alone is off by more than the tolerance here
+        assert abs(180 + math.degrees(np.angle(tv[np.argmin(abs(abs(tv) - 1))])) - pm) > 2
+        write_complex(tmp_path / f"cm_v{k}.dat", f, tv)
+        write_complex(tmp_path / f"cm_i{k}.dat", f, ii)
+    m.post_cmfb(str(tmp_path))
+    out = figures(capsys)
+    assert out["pm_lo_deg"] == pytest.approx(pm_lo, abs=1.0)
+    assert out["pm_hi_deg"] == pytest.approx(pm_hi, abs=1.0)
+    assert out["fc_lo_mhz"] == pytest.approx(40.0, rel=0.01)
+    assert out["fc_hi_mhz"] == pytest.approx(70.0, rel=0.01)
+
+
+def test_post_cmfb_sweeps_that_differ_fail(tmp_path):
+    f = np.logspace(4, 10, 241)
+    for k in (0, 1):
+        tv, ii = injections(f, loop_with_margin(f, 60.0, 40e6))
+        write_complex(tmp_path / f"cm_v{k}.dat", f, tv)
+        write_complex(tmp_path / f"cm_i{k}.dat", f, ii)
+    g = np.logspace(4, 10, 201)
+    tv, ii = injections(g, loop_with_margin(g, 60.0, 40e6))
+    write_complex(tmp_path / "cm_i1.dat", g, ii)
+    with pytest.raises(m.MeasureError):
+        m.post_cmfb(str(tmp_path))
+
+
+# --- idd: every block's share --------------------------------------------------------------------------
+def idd_run(tmp_path, names, values):
+    t = np.linspace(0, 250e-9, 251)
+    # a start-up transient outside the last 50 ns, which must not count
+    cols = [np.where(t < 150e-9, 3 * v, v) for v in values]
+    write_table(tmp_path / "idd.dat", ["time"] + ["i_" + n for n in names], [t] + cols)
+
+
+def test_idd_shares_name_every_block():
+    assert {"bias", "fvs", "load", "cmfb", "dac", "ctrl"} <= set(m.IDD_SHARES)
+    assert len(set(m.IDD_SHARES)) == len(m.IDD_SHARES)
+
+
+def test_idd_deck_writes_exactly_the_shares():
+    with open(os.path.join(ROOT, "benches", "idd.sp")) as f:
+        line = next(ln for ln in f if ln.startswith("wrdata idd.dat"))
+    assert line.split()[2:] == ["i_" + n for n in m.IDD_SHARES]
+
+
+def test_post_idd_known_shares_sum(tmp_path, capsys):
+    values = [0.1e-3 * (k + 1) for k in range(len(m.IDD_SHARES))]
+    idd_run(tmp_path, m.IDD_SHARES, values)
+    m.post_idd(str(tmp_path))
+    out = figures(capsys)
+    n = len(m.IDD_SHARES)
+    assert out["idd_ma"] == pytest.approx(0.1 * n * (n + 1) / 2, rel=1e-9)
+    for k, name in enumerate(m.IDD_SHARES):
+        assert out[f"{name}_ma"] == pytest.approx(0.1 * (k + 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("dropped", range(6))
+def test_post_idd_missing_share_fails(tmp_path, dropped):
+    names = [n for k, n in enumerate(m.IDD_SHARES) if k != dropped]
+    idd_run(tmp_path, names, [1e-3] * len(names))
+    with pytest.raises(m.MeasureError):
+        m.post_idd(str(tmp_path))
+
+
+@pytest.mark.parametrize("extra", ["i_spare", "vdd"])
+def test_post_idd_unknown_column_fails(tmp_path, extra):
+    names = list(m.IDD_SHARES)
+    t = np.linspace(0, 250e-9, 251)
+    write_table(tmp_path / "idd.dat", ["time"] + ["i_" + n for n in names] + [extra],
+                [t] + [np.full_like(t, 1e-3)] * (len(names) + 1))
+    with pytest.raises(m.MeasureError):
+        m.post_idd(str(tmp_path))
+
+
+# --- top: the low range's overshoot --------------------------------------------------------------------
+def second_order_step(t, zeta, fn=1.5e9):
+    """Unit step response of a second-order low-pass (no zero), zero before t = 0."""
+    wn = 2 * math.pi * fn
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    tt = np.maximum(t, 0.0)
+    y = 1 - np.exp(-zeta * wn * tt) * (np.cos(wd * tt) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tt))
+    return np.where(t > 0, y, 0.0)
+
+
+def overshoot_of(zeta):
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+TOP_WINDOWS = {"vid_lo": 0.1, "lo_pos0": 1548e-9, "lo_pos1": 1558e-9, "lo_neg0": 1568e-9, "lo_neg1": 1578e-9,
+               "vid_hi": 0.04, "hi_pos0": 1708e-9, "hi_pos1": 1718e-9, "hi_neg0": 1728e-9, "hi_neg1": 1738e-9,
+               "t_toggle": 1590e-9, "t_cm_end": 1740e-9}
+
+
+def top_run(tmp_path, zeta_rise, zeta_fall, zeta_hi=0.2, offset=0.03):
+    """benches/top.sp's square wave through a second-order response: its edges (1500 ns, then every 20 ns),
+    gain 2 in the low range and 5 from the toggle at 1590 ns, the rising and falling steps damped apart."""
+    t = np.concatenate([np.linspace(0, 1490e-9, 1491), np.linspace(1490.01e-9, 1740e-9, 25000)])
+    edges = [(1500e-9, 0.1)] + [(1500e-9 + 20e-9 * k, 0.1 if k % 2 == 0 else -0.1) for k in range(1, 5)]
+    edges += [(1600e-9 + 20e-9 * k, -0.04 if k % 2 == 0 else 0.04) for k in range(0, 7)]
+    vod = np.full_like(t, offset)
+    level = 0.0
+    for k, (te, vid) in enumerate(edges):
+        gain = 2.0 if te < 1590e-9 else 5.0
+        target = gain * vid
+        zeta = zeta_hi if te > 1590e-9 else (zeta_rise if target > level else zeta_fall)
+        end = edges[k + 1][0] if k + 1 < len(edges) else 1e9
+        sel = (t >= te) & (t < end)
+        vod[sel] = offset + level + (target - level) * second_order_step(t[sel] - te, zeta)
+        level = target
+    write_table(tmp_path / "top.dat", ["time", "vod", "voc"], [t, vod, np.full_like(t, 0.6)])
+    write_params(tmp_path / "top_win.txt", TOP_WINDOWS)
+
+
+@pytest.mark.parametrize("zeta_rise,zeta_fall", [(0.559, 0.69), (0.69, 0.559), (0.45, 0.45)])
+def test_post_top_overshoot_of_a_second_order_step_both_directions(tmp_path, capsys, zeta_rise, zeta_fall):
+    # the high range rings far more (53 %): it must not count
+    top_run(tmp_path, zeta_rise, zeta_fall)
+    m.post_top(str(tmp_path))
+    out = figures(capsys)
+    want = overshoot_of(min(zeta_rise, zeta_fall))
+    assert out["overshoot_lo_pct"] == pytest.approx(want, abs=0.1)
+    assert out["gain_lo_vv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_step_overshoot_known_answer_and_no_edge():
+    assert overshoot_of(0.559) == pytest.approx(12.0, abs=0.1)
+    t = np.linspace(0, 40e-9, 40001)
+    y = 0.4 * second_order_step(t - 5e-9, 0.559) - 0.2
+    y = y - 0.4 * second_order_step(t - 25e-9, 0.559)
+    got = m.step_overshoot_pct(t, y, 0.2, -0.2, 0.0, 40e-9)
+    assert got == pytest.approx(12.0, abs=0.1)
+    # the levels given in either order; a falling step alone reads the same
+    assert m.step_overshoot_pct(t, y, -0.2, 0.2, 0.0, 40e-9) == pytest.approx(12.0, abs=0.1)
+    assert m.step_overshoot_pct(t, y, -0.2, 0.2, 20e-9, 40e-9) == pytest.approx(12.0, abs=0.1)
+    with pytest.raises(m.MeasureError):  # settled all along: no edge
+        m.step_overshoot_pct(t, y, -0.2, 0.2, 15e-9, 24e-9)
+    with pytest.raises(m.MeasureError):  # no step between equal levels
+        m.step_overshoot_pct(t, y, 0.2, 0.2, 0.0, 40e-9)
+
+
+def test_post_top_ideal_steps_read_no_overshoot(tmp_path, capsys):
+    top_run(tmp_path, 1.0 - 1e-9, 1.0 - 1e-9)
+    m.post_top(str(tmp_path))
+    assert figures(capsys)["overshoot_lo_pct"] == pytest.approx(0.0, abs=1e-6)

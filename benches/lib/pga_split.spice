@@ -4,8 +4,8 @@
 * tests/test_bench_wiring.py checks that it stays so.
 .subckt pga_split vdd_bias vdd_fvs vdd_load vdd_cmfb vdd_dac vdd_ctrl vss inp inn outp outn iref rng trim0 trim1 trim2 trim3 trim4 trim5 vctl_c vctl_l
 * --- blocks ---
-Xbias vdd_bias vss b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn pga_bias
-Xfvs vdd_fvs vss inp inn ga_p gb_p ga_n gb_n b_skfvs b_srfvs pga_fvs
+Xbias vdd_bias vss b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn b_srfvsb pga_bias
+Xfvs vdd_fvs vss inp inn ga_p gb_p ga_n gb_n b_skfvs b_srfvs b_srfvsb pga_fvs
 Xquad ga_p gb_p ga_n gb_n fp fn vss b_tail pga_quad
 Xload vdd_load vss fp fn outp outn vctl_l sel sel_b vcmi b_skcas b_tailp b_tailn pga_load
 Xcmfb vdd_cmfb vss outp outn inp inn vctl_c vcmi b_skcmfb b_srcmfb pga_cmfb
@@ -34,6 +34,7 @@ XWb2 b_tailn vss cparasitic c=10f
 XWb3 b_skcas vss cparasitic c=10f
 XWb4 b_skcmfb vss cparasitic c=10f
 XWb5 b_srfvs vss cparasitic c=10f
+XWb6 b_srfvsb vss cparasitic c=10f
 XWb7 b_srcmfb vss cparasitic c=10f
 XWb8 b_tail vss cparasitic c=10f
 XWb9 b_tailp vss cparasitic c=10f

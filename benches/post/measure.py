@@ -72,6 +72,14 @@ def load_params(path):
     return out
 
 
+def columns(table, path, *names):
+    """The named columns of a table read by load_table; a missing one is an error."""
+    missing = [n for n in names if n not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column " + ", ".join(missing))
+    return [table[n] for n in names]
+
+
 def need(params, *names):
     missing = [n for n in names if n not in params]
     if missing:
@@ -264,6 +272,43 @@ def trim_figures(words, shifts_mv):
             "step_max_mv": float(steps.max()), "step_min_mv": float(steps.min())}
 
 
+def step_overshoot_pct(t, y, level_a, level_b, t0, t1):
+    """Largest overshoot of a square wave's steps between two settled levels, in percent of the step, over
+    the edges in [t0, t1]. An edge is a passage from below 25 % to above 75 % of the step (or back), so ringing
+    that stays on its own side is not an edge. After each edge, the excursion beyond the level it heads for is
+    taken until the next edge or t1; a step that never reaches its level reads 0."""
+    low, high = min(level_a, level_b), max(level_a, level_b)
+    step = high - low
+    if step <= 0:
+        raise MeasureError("the two settled levels are equal")
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError(f"no samples in {t0:g}..{t1:g} s")
+    ts, ys = t[sel], y[sel]
+    below, above = low + 0.25 * step, low + 0.75 * step
+
+    # edges with hysteresis
+    state = None
+    edges = []
+    for k, v in enumerate(ys):
+        now = "high" if v > above else "low" if v < below else None
+        if now is None or now == state:
+            continue
+        if state is not None:
+            edges.append((k, now))
+        state = now
+    if not edges:
+        raise MeasureError(f"no step between the settled levels in {t0:g}..{t1:g} s")
+
+    worst = 0.0
+    for n, (k, heading) in enumerate(edges):
+        end = edges[n + 1][0] if n + 1 < len(edges) else len(ys)
+        part = ys[k:end]
+        excursion = float(part.max() - high) if heading == "high" else float(low - part.min())
+        worst = max(worst, 100.0 * excursion / step)
+    return worst
+
+
 def worst_gain_error_pct(gains, nominals):
     """Largest |gain/nominal - 1| in percent over the ranges; a negative (inverted) gain reads >= 100%."""
     if len(gains) != len(nominals) or not gains:
@@ -293,15 +338,27 @@ def emit(name, value):
 def post_top(d):
     p = load_table(os.path.join(d, "top.dat"))
     w = load_params(os.path.join(d, "top_win.txt"))  # the deck's own timing
-    t, vo, vc = p["time"], p["vod"], p["voc"]
+    t, vo, vc = columns(p, "top.dat", "time", "vod", "voc")
     gains = []
+    levels = {}
     for tag in ("lo", "hi"):
         vid, p0, p1, n0, n1 = need(w, f"vid_{tag}", f"{tag}_pos0", f"{tag}_pos1", f"{tag}_neg0", f"{tag}_neg1")
-        g = (window_mean(t, vo, p0, p1) - window_mean(t, vo, n0, n1)) / (2 * vid)
+        levels[tag] = (window_mean(t, vo, p0, p1), window_mean(t, vo, n0, n1))
+        g = (levels[tag][0] - levels[tag][1]) / (2 * vid)
         gains.append(g)
         emit(f"gain_{tag}_vv", g)
     emit("gain_err_pct", worst_gain_error_pct(gains, [2.0, 5.0]))
     t_sw, t_end = need(w, "t_toggle", "t_cm_end")
+
+    # low-range overshoot
+    # The deck writes no edge times, so the edges are searched from one period before the first settled
+    # window (the windows are a half period apart) up to the range toggle. The square wave's first edge, a
+    # half step from rest, falls before the search.
+    lo_pos0, lo_neg0 = need(w, "lo_pos0", "lo_neg0")
+    half = abs(lo_neg0 - lo_pos0)
+    emit("overshoot_lo_pct", step_overshoot_pct(t, vo, *levels["lo"], min(lo_pos0, lo_neg0) - 2 * half, t_sw))
+
+    # output common mode across the toggle
     cm_before = window_mean(t, vc, t_sw - 20e-9, t_sw - 2e-9)
     cm_final = window_mean(t, vc, t_end - 20e-9, t_end)
     emit("vocm_lo_v", cm_before)
@@ -347,16 +404,17 @@ def post_headroom(d, top="cells/pga_top.spice"):
         raise MeasureError(str(e))
 
 
-def post_thd(d):
+def post_thd(d, top="cells/pga_top.spice"):
     for tag in ("lo", "hi"):
         p = load_table(os.path.join(d, f"thd_{tag}.dat"))
+        t, vod = columns(p, f"thd_{tag}.dat", "time", "vod")
         f0 = 50e6
-        emit(f"thd_{tag}_dbc", thd_dbc(p["time"], p["vod"], f0, 4))
-        emit(f"vpp_{tag}_v", float(np.ptp(p["vod"][p["time"] >= p["time"][-1] - 4 / f0])))
+        emit(f"thd_{tag}_dbc", thd_dbc(t, vod, f0, 4))
+        emit(f"vpp_{tag}_v", float(np.ptp(vod[t >= t[-1] - 4 / f0])))
     # DR-1: the weakest quad device's overdrive at the low-range peak (vgt of the quad's devices, by nets)
     try:
         devs = headroom.classify(headroom.read_text(os.path.join(d, "cells.spice")),
-                                 headroom.read_text("cells/pga_top.spice"), blocks=("pga_quad",))
+                                 headroom.read_text(top), blocks=("pga_quad",))
         sh = headroom.read_show(os.path.join(d, "show_thd.txt"))
         emit("q_weak_ov_v", headroom.smallest(sh, devs, "quad", "vgt", absolute=False)[0])
     except headroom.HeadroomError as e:
@@ -423,7 +481,7 @@ def post_cmfb(d):
 def post_startup(d):
     p = load_table(os.path.join(d, "startup.dat"))
     w = load_params(os.path.join(d, "startup_win.txt"))
-    t, idd, vc = p["time"], p["idd"], p["voc"]
+    t, idd, vc = columns(p, "startup.dat", "time", "idd", "voc")
     t_end = t[-1]
     t_ramp_end, i_min, c_tol = need(w, "t_ramp", "idd_min", "cm_tol")
     i_final = window_mean(t, idd, t_end - 0.5e-6, t_end)
@@ -434,18 +492,31 @@ def post_startup(d):
     if i_final < i_min or abs(c_final - 0.60) > c_tol:
         emit("settle_us", 1e3)
         return
+    # A loop still ringing at the end can sit inside its band on the last sample; it must stay inside over the
+    # whole final window, or it has not settled in the run.
+    last = t >= t_end - 0.5e-6
+    if np.any(np.abs(idd[last] - i_final) > 0.02 * abs(i_final)) or np.any(np.abs(vc[last] - c_final) > 10e-3):
+        emit("settle_us", 1e3)
+        return
     ti = settle_time(t, idd, i_final, rel=0.02, t_from=t_ramp_end)
     tc = settle_time(t, vc, c_final, absol=10e-3, t_from=t_ramp_end)
     emit("settle_us", max(ti, tc) * 1e6)
 
 
+# the idd bench's shares, one i_NAME column each
+IDD_SHARES = ("bias", "fvs", "load", "cmfb", "dac", "ctrl")
+
+
 def post_idd(d):
     p = load_table(os.path.join(d, "idd.dat"))
-    t = p["time"]
+    wanted = ["i_" + n for n in IDD_SHARES]
+    t, *_ = columns(p, "idd.dat", "time", *wanted)
+    unknown = [n for n in p if n != "time" and n not in wanted]
+    if unknown:
+        raise MeasureError("idd.dat: column(s) of no known share " + ", ".join(unknown))
     t1 = t[-1]
-    names = [n for n in p if n.startswith("i_")]
     total = 0.0
-    for n in sorted(names):
+    for n in wanted:
         v = window_mean(t, p[n], t1 - 50e-9, t1)
         total += v
         emit(n[2:] + "_ma", v * 1e3)

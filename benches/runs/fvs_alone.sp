@@ -32,8 +32,8 @@ Rsp sp inp 50
 Rsn sn inn 50
 * pga_fvs on its own supply pin (the block's current)
 Vddf vdd vddf 0
-Xbias vdd 0 b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn pga_bias
-Xfvs vddf 0 inp inn ga_p gb_p ga_n gb_n b_skfvs b_srfvs pga_fvs
+Xbias vdd 0 b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn b_srfvsb pga_bias
+Xfvs vddf 0 inp inn ga_p gb_p ga_n gb_n b_skfvs b_srfvs b_srfvsb pga_fvs
 Xquad ga_p gb_p ga_n gb_n fp fn 0 b_tail pga_quad
 Vfp fp 0 0.95
 Vfn fn 0 0.95
@@ -165,10 +165,10 @@ let m1ap = abs(@n.xfvs.xm1ap1.nsg13_lv_pmos[vds]) - abs(@n.xfvs.xm1ap1.nsg13_lv_
 let m1bp = abs(@n.xfvs.xm1bp1.nsg13_lv_pmos[vds]) - abs(@n.xfvs.xm1bp1.nsg13_lv_pmos[vdss])
 let m1an = abs(@n.xfvs.xm1an1.nsg13_lv_pmos[vds]) - abs(@n.xfvs.xm1an1.nsg13_lv_pmos[vdss])
 let m1bn = abs(@n.xfvs.xm1bn1.nsg13_lv_pmos[vds]) - abs(@n.xfvs.xm1bn1.nsg13_lv_pmos[vdss])
-let msap = @n.xfvs.xmsap.nsg13_lv_nmos[vds] - @n.xfvs.xmsap.nsg13_lv_nmos[vdss]
-let msbp = @n.xfvs.xmsbp.nsg13_lv_nmos[vds] - @n.xfvs.xmsbp.nsg13_lv_nmos[vdss]
-let msan = @n.xfvs.xmsan.nsg13_lv_nmos[vds] - @n.xfvs.xmsan.nsg13_lv_nmos[vdss]
-let msbn = @n.xfvs.xmsbn.nsg13_lv_nmos[vds] - @n.xfvs.xmsbn.nsg13_lv_nmos[vdss]
+let msap = @n.xfvs.xmsap1.nsg13_lv_nmos[vds] - @n.xfvs.xmsap1.nsg13_lv_nmos[vdss]
+let msbp = @n.xfvs.xmsbp1.nsg13_lv_nmos[vds] - @n.xfvs.xmsbp1.nsg13_lv_nmos[vdss]
+let msan = @n.xfvs.xmsan1.nsg13_lv_nmos[vds] - @n.xfvs.xmsan1.nsg13_lv_nmos[vdss]
+let msbn = @n.xfvs.xmsbn1.nsg13_lv_nmos[vds] - @n.xfvs.xmsbn1.nsg13_lv_nmos[vdss]
 let mcap = @n.xfvs.xmcap.nsg13_lv_nmos[vds] - @n.xfvs.xmcap.nsg13_lv_nmos[vdss]
 let mcbp = @n.xfvs.xmcbp.nsg13_lv_nmos[vds] - @n.xfvs.xmcbp.nsg13_lv_nmos[vdss]
 let mcan = @n.xfvs.xmcan.nsg13_lv_nmos[vds] - @n.xfvs.xmcan.nsg13_lv_nmos[vdss]

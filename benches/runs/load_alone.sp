@@ -50,7 +50,7 @@ Bb5 db5 0 V = {vdd} - v(d5)
 Vsel sel 0 {(1-rngh)*vdd}
 Vselb sel_b 0 {rngh*vdd}
 * --- copy L (loaded) ---
-Xbias vdd 0 b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn pga_bias
+Xbias vdd 0 b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn b_srfvsb pga_bias
 XMl1 b_skfvs b_skfvs vdd vdd sg13_lv_pmos w=3.2u l=0.25u ng=1
 XMl2 b_srfvs b_srfvs 0 0 sg13_lv_nmos w=1.75u l=0.5u ng=1
 Xquad ga_p gb_p ga_n gb_n fp fn 0 b_tail pga_quad
@@ -74,7 +74,7 @@ Izn outn 0 dc 0 ac {azo}
 Vgu1 uga 0 0.88
 Vgu2 ugb 0 1.00
 Iref2 vdd iref2 100u
-Xbias2 vdd 0 u_skfvs u_skcas u_skcmfb u_srfvs u_srcmfb u_tail u_tailp u_tailn pga_bias
+Xbias2 vdd 0 u_skfvs u_skcas u_skcmfb u_srfvs u_srcmfb u_tail u_tailp u_tailn u_srfvsb pga_bias
 XMu1 u_skfvs u_skfvs vdd vdd sg13_lv_pmos w=3.2u l=0.25u ng=1
 XMu2 u_srfvs u_srfvs 0 0 sg13_lv_nmos w=1.75u l=0.5u ng=1
 Xquad2 uga ugb uga ugb ufp ufn 0 u_tail pga_quad

@@ -37,7 +37,7 @@ Bb4 db4 0 V = v(vdd)
 Vb5 db5 0 0
 Bsel sel 0 V = v(vdd)
 Vselb sel_b 0 0
-Xbias vdd 0 b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn pga_bias
+Xbias vdd 0 b_skfvs b_skcas b_skcmfb b_srfvs b_srcmfb b_tail b_tailp b_tailn b_srfvsb pga_bias
 XMl1 b_skfvs b_skfvs vdd vdd sg13_lv_pmos w=3.2u l=0.25u ng=1
 XMl2 b_srfvs b_srfvs 0 0 sg13_lv_nmos w=1.75u l=0.5u ng=1
 Xquad ga_p gb_p ga_n gb_n fp fn 0 b_tail pga_quad

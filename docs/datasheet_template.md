@@ -18,7 +18,7 @@ docs/datasheet_template.md.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd, vss | supply | 1.14-1.26 V | supply and ground; the IP draws about 6 mA (idd row) |
+| vdd, vss | supply | 1.14-1.26 V | supply and ground; the supply current is given under the operating conditions |
 | inp, inn | input | common mode 0.30 V (from the transimpedance stage), differential up to +-150 mV (low range) or +-60 mV (high range) for 600 mVpp out | differential input; gates only (the followers), no DC current |
 | outp, outn | output | common mode 0.60 V (2 x the input common mode, set by the CMFB with an rppd ratio), 600 mVpp differential | differential output; the load assumed below |
 | iref | input, current | 100 uA pushed into the pin from vdd; the pin sits near 0.44-0.52 V (into an NMOS diode) | reference of the trim DAC only (I_unit = iref / 84); the amplifier biases itself |
@@ -39,6 +39,14 @@ reaches the DAC in offset binary, d = w + 32, with complements; rng reaches the 
 | source | 50 ohm on each input (the benches' sources) |
 | load on each output (assumed) | 150 fF plus one gate of the equalizer's input pair (sg13_lv NMOS, 6.8 um / 0.2 um, 8 fingers): {{LOAD_FF}} fF in all at tt (the model bench's loaded and unloaded output impedances at 10 MHz; about {{EQ_FF}} fF of it the equalizer pair) |
 | corners judged | tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -40 C, R and C high), fs_hot (fs, 1.14 V, 85 C, R and C low), sf_hot (sf, 1.14 V, 85 C, R low, C high), ff_cold (ff, 1.26 V, -40 C, R high, C low) |
+
+The supply current is the IP's alone, idle, with both inputs at 0.30 V, trim word 0 and the low range. The first
+column is the idd row (1.20 V and 27 C with each corner's process, the idd bench's sum of the block supplies);
+the second is the start-up bench's current 15 us after the supply ramp at the corner's own supply and
+temperature, less the 0.1 mA trim reference that the bench feeds from vdd. Both are transistor runs of the
+sign-off (pga_quad and pga_fvs extracted, the rest schematic).
+
+{{SUPPLY}}
 
 ## Block diagram
 

@@ -81,7 +81,7 @@ schematic (kit models, no layout) at the corner named; "run" names the deck or c
 23. **eq_pair (bench load).** A 1 mA pair at a 0.60 V input common mode is about 40 fF per side; the plan
     budgets 15 fF. The copy keeps 15 fF (75 uA); see its file.
 
-## Corners, mismatch and the drawn core (issue 6)
+## Corners, mismatch and the drawn core
 
 24. **A PMOS cascode under M1 can't free a flipped follower's x node.** A plain flipped follower ties M1's
     drain to x = vdd - Vsg_f, ~0.75 V at ff_cold (1.26 V), above inp_trough + |Vtp| (~0.6 V): M1 leaves
@@ -211,7 +211,7 @@ schematic (kit models, no layout) at the corner named; "run" names the deck or c
     (source and fold cascode in 0.39 V at the low-range peak) and the output sinks at the trough, not the quad
     (quad alone at fs_hot -46.1 dBc, make dr17).
 
-## Rows still missed: the attempts (issue 6)
+## Rows still missed: the attempts
 
 Figures: whole pga, signoff runs (drawn core extracted where drawn), tt / ss_cold / fs_hot / sf_hot / ff_cold.
 
@@ -249,7 +249,7 @@ Figures: whole pga, signoff runs (drawn core extracted where drawn), tt / ss_col
   ss_cold against 1.0 needed; the followers' current is their bandwidth). Pending with these figures.
 50. **Crossings** (make crossings, docs/runs/crossings.txt): at ff, 85 C, 1.14 V the start-up bench reads 1000 us
     because the settled output common mode is 0.5795 V, 20.5 mV under 0.60 V (the row's 20 mV): the CMFB's
-    common-mode accuracy, 0.580 V already at fs_hot. Listed, not mended in this issue. The other crossing misses
+    common-mode accuracy, 0.580 V already at fs_hot. Listed, not mended. The other crossing misses
     (gain spread, thd_lo at ss, 85 C, 1.14 V, bandwidth) are the pending rows' causes.
 51. **Tooling met on the way.** The crossings' ac runs failed ("missing netlist cells.spice": the headroom
     measurement reads the devices from the netlist that ran, which run_deck does not write): crossings.py writes
@@ -257,7 +257,7 @@ Figures: whole pga, signoff runs (drawn core extracted where drawn), tt / ss_col
     misses) and plots.py read the ac files as three columns after the ac bench gained the unloaded copy's two:
     the sims' exit is ignored there (plots.py fails on a missing file) and the files are read with both columns.
 
-## The model, the logic and its flow, bad inputs (issue 7)
+## The model, the logic and its flow, bad inputs
 
 Figures: `signoff sim signoff/pga.toml model --corner tt` (pga_quad and pga_fvs extracted, the rest schematic,
 before trim) unless a note names another run.

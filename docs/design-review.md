@@ -1,8 +1,8 @@
 # Design review: the project's table
 
-Each finding of the plan's design review (DR-1..DR-10) and each case of the second review (issue 4), with the
+Each finding of the plan's design review (DR-1..DR-10) and each case of the second review (of the first cut), with the
 run or test that shows it and its result. The DR-1..DR-10 and second-review tables record the first cut's runs
-(issue 4: schematic, kit models, no layout, before trim); the DR-11..DR-19 table at the end records this commit's
+(schematic, kit models, no layout, before trim); the DR-11..DR-19 table at the end records this commit's
 CI run (`signoff run signoff/pga.toml`, five corners, drawn core extracted). The make targets' outputs are in
 `docs/runs/`.
 
@@ -21,7 +21,7 @@ CI run (`signoff run signoff/pga.toml`, five corners, drawn core extracted). The
 | DR-9 | Floating rng or trim pins: undefined gain, crowbar current | `make dr9` (benches/runs/open_pins.sp: all seven pins open, starting at mid-rail); tests/test_ctrl_cells.py open-pin case | pins fall to 0 (rng below 0.12 V in 27 ns); gain 1.97 V/V (the low range), idd 5.53 mA including the 0.1 mA reference: defined. Met. The logic bench's open-pin cases come with the logic bench (not built) |
 | DR-10 | Output CM at vdd/2 is 0.57 V at 1.14 V | top bench prints the output CM in each range at every corner; the startup row also needs the final CM within 20 mV of 0.60 V | 0.586..0.597 V over the corners (both ranges): within 0.60 V +- 20 mV. Met |
 
-## Second review (issue 4)
+## Second review: the first cut
 
 | case | finding | run or test | result |
 |---|---|---|---|
@@ -32,7 +32,7 @@ CI run (`signoff run signoff/pga.toml`, five corners, drawn core extracted). The
 | 5 | Trim step budget has no room for unit mismatch | I_u = iref/84 (I_u/G_m about 0.3 mV); trim bench at every corner (CI run); `make dac-carry` (30-seed mismatch run of the -1 -> 0 carry step, DAC alone) | centring done (step 0.62 mV at tt); carry step 0.99 x nominal, sigma 5.5 %, every seed monotonic; trim_step missed at fs_hot/sf_hot (0.83/0.84 mV) where the pga's G_m falls with the followers' headroom. Still open (pending) |
 | 6 | One phase-margin figure covers two follower loops | fvs bench breaks follower A's and follower B's loop in turn, each loaded by its quad gate, and prints both and the lower as pm_deg | fixed: A 60.1 / B 58.7 deg at tt; at ff_cold A 55.9, B 49.0 (missed, pending) |
 
-## Second revision of the plan (issue 6): DR-11..DR-19
+## Second revision of the plan: DR-11..DR-19
 
 Source: the CI run of this commit (`signoff run signoff/pga.toml`: pga_quad and pga_fvs extracted from their
 drawn layouts, every other block schematic; before trim) unless a make target is named. Figures by corner in the
@@ -70,13 +70,13 @@ because the final output common mode sits 20.5 mV below 0.60 V (the row allows 2
 running). Listed, not mended: the gain and THD cases share the pending rows' causes; the common-mode error at
 ff, 85 C, 1.14 V (0.580 V at fs_hot, a locked corner) is the CMFB's accuracy, open.
 
-## Issue 7: the model, the logic, the bad inputs
+## The model, the logic, the bad inputs
 
-The findings that this issue's parts touch, with the run or test of this issue that shows each. Model figures:
+The findings that the model, the logic and the bad-input runs touch, with the run or test that shows each. Model figures:
 the model bench in CI's sign-off run (`signoff run signoff/pga.toml`, parameters from the extracted core at each
 corner, before trim); bad-input runs: schematic cells through scripts/run_deck.py (docs/runs/).
 
-| id | finding | run or test (issue 7) | result |
+| id | finding | run or test | result |
 |---|---|---|---|
 | DR-5 | A wrong sign inverts the gain and the trim's sense | the model bench's fits refuse an inverting gain (fit_cubic, fit_transconductance) and a trim whose +31 does not shift up (trim_gm): tests/test_model_bench.py `test_cubic_fit_bad_inputs`, `test_transconductance_fit_rejects_inverting_and_unstable`, `test_trim_gm_known_and_sign`; model_gain compares signed gains (`test_gain_err_both_orders_and_sign`: an inverted model reads 200 %) | the model's gain is positive at every corner and within 1.2-2.5 % of the transistors at 100 MHz (model_gain); +31 shifts the offset up at every corner |
 | DR-9 | Open rng or trim pins: undefined outputs, an X in Icarus | the logic bench's power-up test: every pin open as the pull-downs make it (tri0), each driven and released, no unknown output from the first sample, RTL and gate netlist (benches/logic.py; tests/test_logic_bench.py counts an RTL with an X on sel_b as unknown); `make dr9` at the five corners | logic_bench 0 failures of 1218 checks (RTL and gates); open pins read word 0 and the low range at every corner, gain 1.86-2.49 V/V, idd as with the pins driven (docs/runs/dr9_open_pins.txt) |
