@@ -49,7 +49,7 @@ signoff: logic layout
 	$(SIGNOFF) run signoff/pga.toml
 
 # design-review runs (make targets whose results are recorded, failures too)
-runs: dr1 dr3 dr9 iref-open trim-extremes slow-ramp dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings
+runs: dr1 dr3 dr9 iref-open trim-extremes slow-ramp dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings thd-supply bw-current gmloop-replica
 
 # a replica G_m loop on follower B's current: five corners, then twelve mismatch seeds at tt (not in the product)
 gmloop-replica: logic

@@ -7,7 +7,7 @@
 *   isrc_fvs isrc_cmfb                 cascoded PMOS sources, 10 uA, constant gm as above.
 *                                      Consumer: a diode-connected NMOS to vss (node 0.35..0.75 V).
 *                                      Within 1 % from 0 to 0.8 V at vdd = 1.14 V.
-*   itail                              cascoded PMOS source, ~15 uA, constant overdrive (DR-1, DR-17):
+*   itail                              cascoded PMOS source, ~20 uA, constant overdrive (DR-1, DR-17):
 *                                      the drain current of a 1:62 replica of one quad device whose
 *                                      gate sits u0 (~0.21 V + a constant-gm term) above a threshold
 *                                      reference.
@@ -17,19 +17,13 @@
 *   itailn                             the same current as a cascoded PMOS SOURCE, for pga_load's NMOS
 *                                      sink diode (output sinks).
 *
-* Core: NMOS beta multiplier. M1 and M2 (4 units of M1, rppd R_B in its source) carry equal
+* Core: NMOS beta multiplier. M1 (diode) and M2 (4 units of M1, rppd R_B in its source) carry equal
 * currents forced by the PMOS mirror M3/M4, so Vgs1 - Vgs2 = I_B*R_B and, in square law,
-* I_B = 1/(2*beta1*R_B^2), gm1 = 1/R_B. M2 sits in its own p-well (isolbox) with its bulk on ns, so it
-* has no body effect. Both NMOS legs and both PMOS legs are low-voltage cascoded, M1 and M3 as cascode
-* diodes (gate on the cascode's drain). Mc1 and Mc2 are equal devices at equal currents with equal Vsb,
-* and Mc2's gate sits I_B*R_B above Mc1's (vcr - vcn, an R_B copy carrying I_B/2 twice), so M2's Vds
-* equals M1's at every corner; M3 and M4 share one cascode gate and see equal Vds likewise.
+* I_B = 2/(beta1*R_B^2)*(1 - 1/sqrt(4))^2 = 1/(2*beta1*R_B^2), gm1 = 1/R_B.
 *
-* Start-up: in the zero-current state pb sits at vdd and vcp near vdd, so the sense Msa/Msac is off
-* and the weak pull-down Msb/Msd holds xsu low: Msi injects into vn and Msj into the cascode string
-* (vcr, vcn), which turns the NMOS cascodes on. Msac keeps the sense off until vcp is valid, since
-* with the PMOS cascodes off pb can sit low while no current flows. Once the loop runs, Msa lifts xsu
-* to vdd and the injectors are off (pA); only the pull-down's nA remain.
+* Start-up: in the zero-current state pb sits at vdd, so the sense Msa (a 1/5 copy of M3) is off and
+* the weak pull-down Msb/Msd holds xsu low: Msi injects into vn. Once the loop runs, Msa lifts xsu to
+* vdd: Msi is off (pA) and only the pull-down's 13-30 nA remain (< 0.5 % of I_B at every corner).
 *
 * Mirrors out: low-voltage cascodes. Each mirror has a reference leg built like its outputs (mirror
 * device with its gate on the cascode's drain), so reference and outputs see the same Vds. The cascode
@@ -56,60 +50,52 @@
 .subckt pga_bias vdd vss isk_fvs isk_cas isk_cmfb isrc_fvs isrc_cmfb itail itailp itailn isrc_fvsb
 
 * ---- beta multiplier (constant gm) ----
-* M1: unit of the 1:4 pair, W/L = 1.5 (overdrive 0.14 V cold, 0.30 V hot). L = 2u for the ratio's
-* matching; a 3u/4u pair (twice the overdrive) moved gm1*R_B by under 2 % at any corner
-XM1  n1 vn vss vss sg13_lv_nmos w=3u l=2u ng=1
-* Mc1/Mc2: equal cascodes, W/L = 20 for a small Vgs (M1 at Vds 0.14-0.27 V)
-XMc1 vn vcn n1 vss sg13_lv_nmos w=10u l=0.5u ng=2
-* M2a-d: four units of M1, each its own mismatch draw, bulk on ns in isolbox XI2
-XM2a n2 vn ns ns sg13_lv_nmos w=3u l=2u ng=1
-XM2b n2 vn ns ns sg13_lv_nmos w=3u l=2u ng=1
-XM2c n2 vn ns ns sg13_lv_nmos w=3u l=2u ng=1
-XM2d n2 vn ns ns sg13_lv_nmos w=3u l=2u ng=1
-* Mc2 keeps its bulk at vss: with it on ns the operating point at ss_cold failed to converge. The
-* extra body effect costs 2-17 mV of M2's Vds against M1's.
-XMc2 pb vcr n2 vss sg13_lv_nmos w=10u l=0.5u ng=2
-XI2  ns vdd vss isolbox w=20u l=12u
-* R_B: rppd, 45.8 squares ~ 11.7 kOhm at tt, for 10 uA at the sinks and sources at tt
-XRB  ns vss vss rppd w=1u l=45.8u b=0
-* M3/M4: 1:1 PMOS mirror closing the loop. W/L = 10 at L = 2u for matching; Vsd 0.13-0.25 V under
-* the 32u/0.5u cascodes, as the source mirrors'
-XM3  d3 pb vdd vdd sg13_lv_pmos w=20u l=2u ng=4
-XMc3 pb vcp d3 vdd sg13_lv_pmos w=32u l=0.5u ng=4
-XM4  d4 pb vdd vdd sg13_lv_pmos w=20u l=2u ng=4
-XMc4 vn vcp d4 vdd sg13_lv_pmos w=32u l=0.5u ng=4
-
-* ---- cascode gates of the core ----
-* M6: I_B/2 through two R_B copies into the vcn diode, vcr = vcn + I_B*R_B. Not cascoded: with a
-* cascode on vcp the whole pga's operating point at ss_cold failed to converge.
-XM6  vcr pb vdd vdd sg13_lv_pmos w=10u l=2u ng=2
-XRBa vcr vcm vss rppd w=1u l=45.8u b=0
-XRBb vcm vcn vss rppd w=1u l=45.8u b=0
-* Mcn: 1/33 of the cascodes' W/L at 5 uA, mirror devices at Vds 0.13 (ff_cold) .. 0.27 V (sf_hot)
-XMcn vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+* M1: unit of the 1:4 pair. W/L = 1.5 puts Vgs - Vth at 0.19 V at tt and 0.13 V at ss_cold and
+* ff_cold, where constant-gm overdrive is smallest, so M1 stays out of weak inversion (where I_B
+* would follow U_T instead of R_B). L = 2u: matching of the 1:4 ratio (sets I_B) and little
+* channel-length modulation between M1 (Vds = Vgs) and M2 (Vds 0.48-0.75 V).
+XM1  vn vn vss vss sg13_lv_nmos w=3u l=2u ng=1
+* M2a-d: K = 4 separate units of M1 (each its own mismatch draw), common source on R_B.
+XM2a pb vn ns  vss sg13_lv_nmos w=3u l=2u ng=1
+XM2b pb vn ns  vss sg13_lv_nmos w=3u l=2u ng=1
+XM2c pb vn ns  vss sg13_lv_nmos w=3u l=2u ng=1
+XM2d pb vn ns  vss sg13_lv_nmos w=3u l=2u ng=1
+* R_B: rppd, 42.8 squares ~ 10.9 kOhm at tt: the sinks and sources give 10.0-10.1 uA at tt
+* (6.3 uA at ss_cold .. 14.7 uA at sf_hot). 1u wide; gm of an NMOS on I_B tracks 1/R_B.
+XRB  ns vss vss rppd w=1u l=42.8u b=0
+* M3/M4: 1:1 PMOS mirror closing the loop. W/L = 10: Vsg 0.49 V at tt, 0.53 V at most (fs_hot), so
+* pb >= 0.61 V keeps M2 saturated at 1.14 V. L = 2u: matching and CLM (M4 sees Vsd 0.66-0.90 V,
+* M3 0.43-0.53 V).
+XM3  pb pb vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+XM4  vn pb vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 
 * ---- start-up ----
-* Msa/Msac: sense, 1/5 of M3 under a cascode on vcp: ~2 uA once running, against the nA of Msb/Msd
-XMsa sa pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-XMsac xsu vcp sa vdd sg13_lv_pmos w=4u l=0.5u ng=1
-* Msb/Msd: weak pull-down, gates on vt (up from the first tenths of a volt of any supply ramp).
-* Two 0.15u/10u in series for tens of nA
+* Msa: sense, PMOS on pb, 1/5 of M3: off in the zero-current state (pb ~ vdd); once the loop runs it
+* can give ~2 uA (I_B/5 when saturated) and holds xsu at vdd against the nA of Msb/Msd.
+XMsa xsu pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+* Msb + Msd: weak pull-down of xsu, gates on vt (threshold reference of the tail bias below, fed by
+* rppd from vdd, so it is up from the first tenths of a volt of any supply ramp, whether the loop
+* runs or not). Two 0.15u/10u in series: 13-30 nA over the corners (< 0.5 % of I_B), which is all
+* the start-up draws once running; a single 0.15u/2u drew 112 nA at tt.
 XMsb xsu vt sx  vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMsd sx  vt vss vss sg13_lv_nmos w=0.15u l=10u ng=1
-* Msi/Msj: injectors into vn and the cascode string while xsu is low
+* Msi: injector, PMOS from vdd into vn while xsu is low (uA: M1 turns on, M2 pulls pb down, the loop
+* takes over). Off (Vsg ~ 0, pA) once Msa holds xsu at vdd.
 XMsi vn xsu vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-XMsj vcr xsu vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 
 * ---- NMOS low-voltage cascode mirror: reference leg, cascode gate, sinks ----
 * M5: 1:1 copy of I_B (same size and gate as M3) into the NMOS reference.
-XM5  d5 pb vdd vdd sg13_lv_pmos w=20u l=2u ng=4
-XM5c ng vcp d5 vdd sg13_lv_pmos w=32u l=0.5u ng=4
+XM5  ng pb vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 * Mnr: mirror unit of the sinks. L = 2u for matching (sigma_Vt ~0.4 mV, ~1 % of current) and output
 * resistance; W/L = 10 gives Vgs - Vth = 0.06 V at tt, 0.09 V at the hot corners (I_B x1.45), so
 * the sinks hold within 1 % down to 0.33 V at sf_hot (0.35 V asked).
 XMnr ndr ng vss vss sg13_lv_nmos w=20u l=2u ng=4
 * Mnrc: reference cascode, gate vcn, drain tied to ng (low-voltage cascode diode). W/L = 20: small Vgs.
 XMnrc ng vcn ndr vss sg13_lv_nmos w=10u l=0.5u ng=2
+* M6/Mcn: vcn = Vgs of a narrow diode (1/33 of the cascode's W/L) at 5 uA: puts the mirror devices
+* at Vds = 0.19 V at tt, 0.13 V at ff_cold (Vdsat 0.10 V) .. 0.23 V at sf_hot (Vdsat 0.16 V).
+XM6  vcn pb vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+XMcn vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 * sinks: copies of Mnr/Mnrc (1:1, 10 uA at tt)
 XMk1  k1 ng vss vss sg13_lv_nmos w=20u l=2u ng=4
 XMk1c isk_fvs vcn k1 vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -130,7 +116,7 @@ XMpr pdr pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XMprc pg vcp pdr vdd sg13_lv_pmos w=32u l=0.5u ng=4
 * M8/M8c/Mcp: vcp = vdd - Vsg of a PMOS diode of 1/40 the cascode's W/L at 5 uA: the source mirror
 * devices sit at Vsd = 0.20 V at tt, 0.145 V at ss/ff_cold (Vdsat 0.10 V), 0.25 V at fs_hot.
-XM8  n8 vn vss vss sg13_lv_nmos w=1.5u l=2u ng=1
+XM8  n8 ng vss vss sg13_lv_nmos w=10u l=2u ng=2
 XM8c vcp vcn n8 vss sg13_lv_nmos w=5u l=0.5u ng=1
 XMcp vcp vcp vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1
 * sources: copies of Mpr/Mprc (1:1, 10 uA at tt)
@@ -138,8 +124,12 @@ XMp1  p1 pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XMp1c isrc_fvs vcp p1 vdd sg13_lv_pmos w=32u l=0.5u ng=4
 XMp3  p3 pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XMp3c isrc_cmfb vcp p3 vdd sg13_lv_pmos w=32u l=0.5u ng=4
-XMp2  p2 pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-XMp2c isrc_fvsb vcp p2 vdd sg13_lv_pmos w=32u l=0.5u ng=4
+* follower B's bias: 1.13 I_B less 0.06 of the tail reference, so Vb falls where the tail law is
+* strongest (fast NMOS, cold) and the gain holds within the window at every corner
+XMp2  p2 pg vdd vdd sg13_lv_pmos w=36.28u l=1u ng=4
+XMp2c isrc_fvsb vcp p2 vdd sg13_lv_pmos w=36.28u l=0.5u ng=4
+XMqf  qfd tq vss vss sg13_lv_nmos w=2.9u l=2u ng=1
+XMqfc isrc_fvsb vcn qfd vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * ---- constant-overdrive tail bias (DR-1, DR-17) ----
 * rppd network, all 0.5u x 39u unit segments (~20 kOhm each, drawn as serpentines, b = bends):
@@ -166,9 +156,9 @@ XR4  vdd v2 vss rppd w=0.5u l=34u b=1
 XMb2 v2 v2 vb vss sg13_lv_nmos w=14u l=0.8u ng=2
 XMb1 vb vb vss vss sg13_lv_nmos w=14u l=0.8u ng=2
 * Mr: replica of one quad device (80u/0.8u) at 1:62 (1.28u/0.8u), gate g, source vss: Id = K_r*u0^2
-* follows beta_n, so the quad's overdrive stays u0 in volts. pga_quad's tail is 192 x its diode and the
-* quad takes 4 K (u0^2 + Vb^2/4), so 1:53 would hold u0 itself (the diode's 2.5 um finger against the
-* tail's 5 um gives +8 %). 1:62 runs the tail 15 % below that to hold idd at the sf process.
+* follows beta_n, so the quad's overdrive stays u0 in volts. pga_quad's tail is 192 x its diode, and the
+* quad takes 4 K (u0^2 + Vb^2/4). 1:62 sets the tail 15 % under 1:53 (which matched the tail to the
+* overdrive, the diode's 2.5 um finger against the tail's 5 um counted) for the supply row.
 XMr  pt g vss vss sg13_lv_nmos w=1.28u l=0.8u ng=1
 * Mtr/Mtrc: PMOS low-voltage cascode reference of itail (Mr's drain on pt, Vds 0.64-0.84 V). The
 * tail current rises at cold (constant overdrive: 25 uA at ss_cold, 32 uA at ff_cold) while vcp

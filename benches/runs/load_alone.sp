@@ -5,7 +5,8 @@
 * U without it (the outputs' own capacitance and R_half, as the ac bench's unloaded copy).
 * Prints per run (one corner):
 *  rest: itail_ma, idd_load_ma (the load cell's supply current), iref_ua (V/R reference), ifold_ma (fold part of
-*    one side's sources: 6 units), itpart_ma (tail part: 16 units), icasc_ma, isinkfix_ma, isinkst_ma;
+*    one side's sources: 6 units), itpart_ma (tail part: 16 units), icasc_ma (one side's fold cascode: 10 units),
+*    isinkfix_ma, isinkst_ma;
 *  rhalf_lo_ohm, rhalf_hi_ohm: Re of the unloaded output impedance per side at 1 MHz;
 *  cown_lo_ff, cown_hi_ff: own capacitance per side at 1 GHz (unloaded copy, as the ac bench computes it);
 *  cfp_ff, gfp_ms, f_fold_ghz: the folding node (copy L, low range): C = Im(Y)/w at 100 MHz, G = Re(Y) at 1 MHz
@@ -96,10 +97,10 @@ let idd_load_ma = i(vddl)*1e3
 let iref_ua = abs(@n.xload.xref.xmv.nsg13_lv_pmos[ids])*1e6
 let ifold_ma = abs(@n.xload.xmfp1.nsg13_lv_pmos[ids])*6*1e3
 let itpart_ma = abs(@n.xload.xmsp01.nsg13_lv_pmos[ids])*16*1e3
-let icasc_ma = abs(@n.xload.xmcp.nsg13_lv_pmos[ids])*1e3
+let icasc_ma = abs(@n.xload.xmcp01.nsg13_lv_pmos[ids])*10*1e3
 let isinkfix_ma = @n.xload.xmkp.nsg13_lv_nmos[ids]*1e3
 let isinkst_ma = @n.xload.xmvp.nsg13_lv_nmos[ids]*1e3
-let gmc_ms = @n.xload.xmcp.nsg13_lv_pmos[gm]*1e3
+let gmc_ms = @n.xload.xmcp01.nsg13_lv_pmos[gm]*10*1e3
 echo "itail_ma = $&itail_ma"
 echo "idd_load_ma = $&idd_load_ma"
 echo "iref_ua = $&iref_ua"
@@ -228,14 +229,14 @@ foreach ww 32 63 0
   alterparam dw = $ww
   reset
   op
-  let icp = abs(@n.xload.xmcp.nsg13_lv_pmos[ids])*1e3
-  let icn = abs(@n.xload.xmcn.nsg13_lv_pmos[ids])*1e3
+  let icp = abs(@n.xload.xmcp01.nsg13_lv_pmos[ids])*10*1e3
+  let icn = abs(@n.xload.xmcn01.nsg13_lv_pmos[ids])*10*1e3
   let ms = abs(@n.xload.xmsp01.nsg13_lv_pmos[vds])-abs(@n.xload.xmsp01.nsg13_lv_pmos[vdss])
   let ms2 = abs(@n.xload.xmsn01.nsg13_lv_pmos[vds])-abs(@n.xload.xmsn01.nsg13_lv_pmos[vdss])
   let mf = abs(@n.xload.xmfp1.nsg13_lv_pmos[vds])-abs(@n.xload.xmfp1.nsg13_lv_pmos[vdss])
   let mf2 = abs(@n.xload.xmfn1.nsg13_lv_pmos[vds])-abs(@n.xload.xmfn1.nsg13_lv_pmos[vdss])
-  let mc = abs(@n.xload.xmcp.nsg13_lv_pmos[vds])-abs(@n.xload.xmcp.nsg13_lv_pmos[vdss])
-  let mc2 = abs(@n.xload.xmcn.nsg13_lv_pmos[vds])-abs(@n.xload.xmcn.nsg13_lv_pmos[vdss])
+  let mc = abs(@n.xload.xmcp01.nsg13_lv_pmos[vds])-abs(@n.xload.xmcp01.nsg13_lv_pmos[vdss])
+  let mc2 = abs(@n.xload.xmcn01.nsg13_lv_pmos[vds])-abs(@n.xload.xmcn01.nsg13_lv_pmos[vdss])
   let mo = @n.xload.xmop.nsg13_lv_nmos[vds]-@n.xload.xmop.nsg13_lv_nmos[vdss]
   let mo2 = @n.xload.xmon.nsg13_lv_nmos[vds]-@n.xload.xmon.nsg13_lv_nmos[vdss]
   let mk = @n.xload.xmkp.nsg13_lv_nmos[vds]-@n.xload.xmkp.nsg13_lv_nmos[vdss]

@@ -313,3 +313,60 @@ before trim) unless a note names another run.
     6_finish.rpt gives one worst slack over both corners: flow/corner_slack.tcl reports each corner apart
     (report_checks -scenes). The router writes an empty 5_route_drc.rpt when the route is clean: benches/flow.py
     reads an empty file as 0 and a missing one as a failure, and checks it against the router's own count.
+
+## Gain law, supply and offset at every corner
+
+Figures: schematic cells through scripts/run_deck.py or `signoff sim ... --schematic` where a note says so,
+otherwise `signoff sim` with pga_quad and pga_fvs extracted; before trim.
+
+61. **A replica G_m loop sets the gain with the replica's offset.** A loop holding a 1:64 replica of the quad
+    (one 1.25u/0.8u device for each 80u/0.8u) on replica followers at G_m,r = 1/R_ref, acting on follower B's
+    sink current, held the gain within 1.98-2.16 / 4.49-5.17 V/V over the five corners, started at every corner
+    and at ss, 85 C, 1.14 V, and drew about 0.3 mA (make gmloop-replica, benches/runs/gmloop_replica.sp,
+    docs/runs/gmloop_replica.txt). Twelve mismatch seeds at tt gave gain_lo from 1.31 to 2.67 V/V. Cause: a
+    replica device of 1 um^2 has sigma Vt 3.9 mV, and the quad refers it to its input by (u +- Vb/2)/Vb, so the
+    replica's offset is about 15 mV against its 70-75 mV test voltage. A larger test voltage leaves the quad's
+    square-law range (doubling it moved the nominal gain 15 %), a composite replica of series units (16 um^2 a
+    device) halved the spread but lost the corner tracking (1.94-2.42 V/V), and a replica of the main quad's
+    area costs its tail current. Fix: no loop. The gain is held by follower B's own bias law (note 63). The
+    earlier servo's eight failed offset seeds came from the same replica.
+62. **A cascoded bias core does not converge at ss_cold.** The beta multiplier with low-voltage cascodes on both
+    legs and M2 in its own p-well moved gm1*R_B over the corners from a 16 % to a 7.4 % spread (benches/bias_check.sp,
+    schematic), but the whole pga's operating point at ss_cold failed (gmin stepping, source stepping and the
+    transient operating point) in the ac bench, with the extracted followers, after any small change of the bias
+    (an 8 % wider copy of I_B was enough); tying the isolation box's n-well to ns, or M2's bulk to vss, moved the
+    failure but did not remove it, and itl1 = 1000 did not help. Fix: the committed core kept (robust at every
+    corner since the first cut); its ff_cold error is taken up by the bias law of note 63.
+63. **Gain spread: follower B's current law.** G_m*R_L ran 1.88-2.51 V/V (low range) over the corners with both
+    followers on one constant-gm current. Follower B's sinks now have their own diode (pga_fvs port ibnb) fed by
+    pga_bias isrc_fvsb = 1.13 I_B less 0.06 of the tail reference: the tail law is strongest at the fast, cold
+    corner, where Vb is otherwise too large, and weakest hot. With the low-range segment at 7.0 um (the high-to-low
+    ratio 2.50-2.65) the gains read 1.82-2.09 / 4.53-5.45 V/V (run_deck, schematic). The gain's sensitivity to B's
+    current is about 1.2 % per %, so the copy's width was set from runs, not from the law's first-order model: a
+    2:1 narrower tail copy subtracted 10-15 % more than its width ratio.
+64. **Supply.** The tail reference 15 % lower (the replica Mr 1.5u to 1.28u) took 0.6 mA off at tt and at the sf
+    process (idd bench, schematic). It costs about 1 dB of thd_lo at fs_hot and sf_hot, where the tail per side
+    also falls with the supply (1.40 / 1.50 / 1.60 mA at 1.14 / 1.20 / 1.26 V at fs, 85 C).
+65. **thd_lo at fs_hot is the followers' distortion, not the load's headroom.** A transient of the thd bench at
+    fs_hot with sensors at the quad's drains split the -37.4 dBc into the quad's output current (-38.8 dBc), the
+    fold (+1.4 dB) and the output node (nothing); no P-side device left saturation over the cycle. The quad fed
+    ideal sine gates reads -43.6 dBc, fed the recorded gates -39.0: follower B's differential output carries
+    HD3 -55.7 dBc and a 2f common mode of 1.15 mV, which the quad multiplies by (u +- Vb/2)/Vb, and B's gain falls
+    from 0.987 at 1 MHz to 0.958 at 63 MHz (the 0.97 dB passband dip), so the quad needs a larger input. Tried on
+    the load: a folding node 10 mV lower (-37.52 dBc), fold cascodes 12 units a side (-37.87 dBc, 4-5 % bandwidth).
+    Neither kept; the lever is follower B (its linearity near vdd and its 5-60 MHz droop).
+66. **Offset: the units that the layout draws.** Follower B's sinks (one 95u/2u instance each) now 9 units of
+    10u/2.5u and one 5u/2.5u a side, drawn interleaved; A's sinks 8 units of 10u/2u; the fold cascodes 10 units of
+    16u/0.13u a side. L = 3 um for B's sinks left 23 mV of headroom at fs_hot (2.5 um: 38 mV). make dr3 at ff_cold:
+    4.80 to 4.49 mV in all, B's sink share 1.60 to 1.33 mV each, the fold cascodes 1.23 to 0.48 mV.
+67. **Extracted offset runs draw each finger.** The extraction gives every finger its own device (257 NMOS in
+    pga_fvs), so the kit's per-instance draw of L and W falls on each finger of the extracted blocks, finer than the
+    units that the layout draws; the offset row on the extracted core reads low against the schematic (3.82 against
+    5.27 mV at ff_cold in one 30-seed pair, each within about 13 % from sampling alone).
+68. **Layout of pga_fvs with its sinks in units.** The interleaved rows stretch each d1 bus across the row: d1 48 /
+    40 fF to 63 / 60 fF (A / B), every follower loop still >= 60 deg. The block grew to 119 x 156 um.
+69. **Tooling.** A bench whose supply current still rang at the end of the run read a settle time under the
+    limit: post_startup now requires both signals inside their bands over the whole last 0.5 us. The isolation
+    box's diodes needed an n-well node in the bias core (note 62). The sign-off's spice options gained itl1 and
+    itl2 (the DC iteration limits, 1000 and 500) while the cascoded core was tried; they are kept and raise only the
+    solver's iteration count.
