@@ -8,14 +8,20 @@ follower pairs whose Vgs difference is the floating source Vb; a constant-gm bet
 biases the followers, so the gain follows a resistor ratio; the quad's tail is held at a constant overdrive. A
 signed 6-bit word trims the offset through a binary current DAC.
 
-Status (issue 7 of the project): the whole circuit at transistor level, with its core drawn: pga_quad and pga_fvs
-are laid out from the kit's PCells by KLayout scripts (layout/), DRC clean in the kit's deck, LVS matched (Magic +
-netgen) and simulated from their extraction in every bench; every other block is simulated from its schematic.
-A Verilog-A model (model/pga.va) takes its parameters from the transistors at each corner and is compared with
-them; the control logic has a self-checking Icarus bench with a power-up test and goes through the kit's stock
-OpenROAD flow. Every row of the specification runs at the five corners; what is not met is listed in
-`signoff/pending` with its figure, its recorded attempts and its reason, and CI prints that list. The datasheet:
-[docs/datasheet.md](docs/datasheet.md).
+The whole circuit is at transistor level, with its core drawn: pga_quad and pga_fvs are laid out from the kit's
+PCells by KLayout scripts (layout/), DRC clean in the kit's deck, LVS matched (Magic + netgen) and simulated from
+their extraction in every bench; every other block is simulated from its schematic. A Verilog-A model
+(model/pga.va) takes its parameters from the transistors at each corner and is compared with them; the control
+logic has a self-checking Icarus bench with a power-up test and goes through the kit's stock OpenROAD flow. The
+datasheet: [docs/datasheet.md](docs/datasheet.md).
+
+Verdict of this commit: not releasable. The sign-off of the pga ends SIGNOFF OPEN, so every failed item is on the
+pending list, and a release run (`signoff run signoff/pga.toml --release`) fails. The gain rows, the offset, the
+supply, the trim, every loop, the start-up, the model and the logic are met at the five corners. Open are the
+function row at the slow and hot corners (10.5-10.8 % against 10 %), thd_lo at ss_cold, fs_hot and sf_hot, and
+the two bandwidth rows, which are locked as out of reach with their best figures. The drawn blocks' own
+sign-offs (signoff/pga_quad.toml, signoff/pga_fvs.toml) end SIGNOFF PASS. `signoff/pending` lists each open item
+with its figure, its attempts and its reason, and CI prints it.
 
 ## Block diagram
 
@@ -53,8 +59,10 @@ OpenROAD flow. Every row of the specification runs at the five corners; what is 
 
 Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on this commit's circuit: pga_quad and pga_fvs extracted from their
 layouts, the other blocks schematic (the sign-off table labels the run "schematic" because not every block is
-drawn); before trim. The table is docs/results_table.md, written by `make results-table` (scripts/results_table.py)
-from that run's figures (CI's wall time on 8 cores, clean clone, empty HOME: 950 s). Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V, 85 C), sf_hot
+drawn). Every row is before trim except the function rows, which run the top bench at trim word +5, and the trim
+rows, which sweep the words -32..+31. A start-up figure of 0 us means that the bias current and the output common
+mode had settled by the end of the 10 us supply ramp. The table is docs/results_table.md, written by `make results-table` (scripts/results_table.py)
+from that run's figures (CI prints its own wall time as its last line). Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V, 85 C), sf_hot
 (1.14 V, 85 C), ff_cold (1.26 V, -40 C); the idd row is at 1.20 V, 27 C with each corner's process; function_tt runs
 at tt only; noise and im3 are stretch rows that gate nothing. model_gain and im3 come from the Verilog-A model
 (parameters from the transistors at each corner), logic_bench from Icarus and the flow rows from the kit's stock
@@ -89,36 +97,32 @@ and trim state: [docs/datasheet.md](docs/datasheet.md).
 | flow_slack_slow | >= 0 | ns | 2.09 |  |  |  |  | met |
 | flow_slack_fast | >= 0 | ns | 2.04 |  |  |  |  | met |
 
-What misses, in short (each with its attempts in docs/design-notes.md, "Rows still missed"):
+What misses, in short (each with its attempts in docs/design-notes.md):
 
-- Bandwidth, both ranges (bw_lo 534-699 MHz, bw_hi 250-266 MHz): the followers driving the quad's ~0.5 pF of gates
-  end near 1 GHz and the output pole of R_half x (own 210 fF + the 164 fF bench load) lies near 0.64 GHz; twice the
-  G_m would need twice the tail (the supply row) or twice Vb (the hot headroom). Out of reach of this architecture
-  within the other rows.
-- Gain at ff_cold (and gain_hi at sf_hot), with the function row: the quad's G_m times R is 16 % high cold and fast
-  under the constant-gm law. A Vb servo met both gain rows but broke start-up at fs_hot and was taken out.
-- thd_lo at fs_hot (-38.4 dBc): the load's stack at 1.14 V (-42.0 dBc at 1.20 V).
-- offset_sigma at ff_cold (5.18 mV), where Vb is smallest.
-- idd at tt and the fs/sf processes (6.02-6.61 mA): the DR-17 tail, the DR-19 fold current and the followers'
-  bandwidth current add to more than the plan's 5.3 mA.
+- Bandwidth, both ranges: out of reach of this architecture within the supply row, locked with its attempts. A
+  sweep of the followers' and the tail's current (`make bw-current`, docs/runs/bw_current.txt, schematic) records
+  what it would cost: the low range passes 1 GHz near 1.4 times the followers' and tail current, about 8 mA of
+  supply at tt, while the high range, set by its output pole, hardly moves.
+- function at ss_cold, fs_hot and sf_hot (10.5-10.8 %): the gain rows are held by follower B's bias law (1.13 I_B
+  less 0.06 of the tail reference) to 1.82-2.09 and 4.53-5.45 V/V, and the transient's settled gains sit about 2 %
+  under the ac figures. A replica G_m loop was rejected by review: its replica's offset gives about 24 % sigma of
+  gain (docs/runs/gmloop_replica.txt).
+- thd_lo at ss_cold, fs_hot and sf_hot (-38.9, -35.8, -38.2 dBc): follower B's distortion, multiplied by the quad,
+  with B's droop between 5 and 60 MHz; measured stage by stage in the design notes. At the fs process, 85 C, the
+  figure follows the supply (`make thd-supply`, docs/runs/thd_supply.txt).
 
-Headroom at the low-range peak (ac bench, Vds - Vdsat in V, tt / ss_cold / fs_hot / sf_hot / ff_cold): followers'
-M1 0.218 / 0.278 / 0.221 / 0.134 / 0.232, their folded cascodes 0.229 / 0.089 / 0.121 / 0.160 / 0.393, sinks
-0.128 / 0.208 / 0.054 / 0.091 / 0.158, sources 0.278 / 0.423 / 0.251 / 0.178 / 0.279; quad 0.346 / 0.376 / 0.195 /
-0.283 / 0.419; tail 0.134 / 0.123 / 0.194 / 0.116 / 0.108; fold cascodes 0.082 / 0.061 / 0.046 / 0.031 / 0.080;
-fold sources 0.037 / 0.046 / 0.007 / 0.006 / 0.104; output sinks 0.006 / 0.005 / -0.004 / -0.034 / 0.016; sink
-cascodes 0.056 / 0.115 / 0.043 / 0.056 / 0.048. Outputs' own capacitance 210-218 fF (budget 70 fF).
-
-Supply current by block (idd bench, 1.20 V, 27 C, mA, tt / ss / fs / sf / ff process): load 5.09 / 4.78 / 5.40 /
-5.52 / 4.78 (the quad's tail flows through the load's sources); followers 0.71 / 0.61 / 0.82 / 0.83 / 0.64; bias
-0.164 / 0.146 / 0.181 / 0.183 / 0.152; CMFB 0.057 / 0.047 / 0.066 / 0.067 / 0.052; logic below 0.1 uA.
+Supply current by block (idd bench, 1.20 V, 27 C, mA, tt / ss / fs / sf / ff process): load 4.49 / 4.19 / 4.80 /
+4.87 / 4.24 (the quad's tail flows through the load's sources); followers 0.72 / 0.61 / 0.83 / 0.85 / 0.65; bias
+0.164 / 0.145 / 0.182 / 0.184 / 0.152; CMFB 0.057 / 0.047 / 0.066 / 0.067 / 0.052; logic below 0.1 uA; in all
+5.44 / 5.00 / 5.88 / 5.97 / 5.09. The datasheet gives the supply current at each corner's own supply and
+temperature too.
 
 ### The drawn core
 
 | block | area | sign-off (kind analog) | its own row, extracted, five corners |
 |---|---|---|---|
-| pga_quad | 51.0 x 60.1 um (3,064 um^2): 16 units of 20u/0.8u in a common-centroid 4 x 4 array with a dummy ring, the 96-finger tail beside it | signoff/pga_quad.toml: DRC clean, LVS matched, planted fault (a unit typed as its mirror twin) caught by LVS | quad_gm (3.4-5.2 mS): 4.13 / 3.73 / 4.49 / 4.47 / 3.85 mS |
-| pga_fvs | 111.4 x 143.7 um (16,010 um^2): the followers' M1 units in a 2 x 2 common centroid of n-well islands tied to their outputs, dummies, the x-node gate capacitors in four rows | signoff/pga_fvs.toml: DRC clean, LVS matched, planted fault (the cascodes' gates on the sinks' bias) caught by LVS | fvs_vb: 0.1215 / 0.0797 / 0.1629 / 0.1623 / 0.0843 V (0.06-0.23 V) |
+| pga_quad | 3070.7 um^2 (sign-off's figure): 16 units of 20u/0.8u in a common-centroid 4 x 4 array with a dummy ring, the 96-finger tail beside it with a dummy beyond its diode | signoff/pga_quad.toml: DRC clean, LVS matched, planted fault (a unit typed as its mirror twin) caught by LVS | quad_gm (3.4-5.2 mS): 4.13 / 3.73 / 4.49 / 4.47 / 3.85 mS |
+| pga_fvs | 18647 um^2 (sign-off's figure): the followers' M1 units in a 2 x 2 common centroid of n-well islands tied to their outputs, dummies, the sinks as interleaved units, the x-node gate capacitors in four rows | signoff/pga_fvs.toml: DRC clean, LVS matched, planted fault (the cascodes' gates on the sinks' bias) caught by LVS | fvs_vb: 0.1215 / 0.0797 / 0.1629 / 0.1623 / 0.0843 V (0.06-0.23 V) |
 
 ![pga_quad layout](docs/plots/pga_quad_layout.png)
 ![pga_fvs layout](docs/plots/pga_fvs_layout.png)

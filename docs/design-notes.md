@@ -323,7 +323,8 @@ otherwise `signoff sim` with pga_quad and pga_fvs extracted; before trim.
     (one 1.25u/0.8u device for each 80u/0.8u) on replica followers at G_m,r = 1/R_ref, acting on follower B's
     sink current, held the gain within 1.98-2.16 / 4.49-5.17 V/V over the five corners, started at every corner
     and at ss, 85 C, 1.14 V, and drew about 0.3 mA (make gmloop-replica, benches/runs/gmloop_replica.sp,
-    docs/runs/gmloop_replica.txt). Twelve mismatch seeds at tt gave gain_lo from 1.31 to 2.67 V/V. Cause: a
+    docs/runs/gmloop_replica.txt; recorded on the cells before the bias law and the sinks' units, with the replica's
+    B sinks at L = 2 um as the main ones were then; the deck now follows the main sinks' 2.5 um and was not rerun). Twelve mismatch seeds at tt gave gain_lo from 1.31 to 2.67 V/V. Cause: a
     replica device of 1 um^2 has sigma Vt 3.9 mV, and the quad refers it to its input by (u +- Vb/2)/Vb, so the
     replica's offset is about 15 mV against its 70-75 mV test voltage. A larger test voltage leaves the quad's
     square-law range (doubling it moved the nominal gain 15 %), a composite replica of series units (16 um^2 a

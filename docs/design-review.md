@@ -86,3 +86,29 @@ corner, before trim); bad-input runs: schematic cells through scripts/run_deck.p
 | DR-10 | Output common mode | the model carries vocm and 2 x the input common mode; `make slow-ramp`: the final output common mode after a 1 ms ramp at 1.14 and 1.26 V | 0.588-0.597 V at the ramp's end, equal to each corner's operating point (docs/runs/slow_ramp.txt) |
 | second review, case 2 | A start-up row that passes when the bias never starts | `make slow-ramp`: 0 to vdd in 1 ms at the five corners (a ramp slow against every loop), the bias and idd read at the end against the operating point | the bias starts at 0.48-0.59 V of supply at every corner; no zero-current state (stuck = 0) |
 | (iref) | Without the trim reference | `make iref-open`: iref left open at the five corners | the trim does nothing (shift under 0.022 mV), gain within 1 %, common mode within 2.6 mV, idd 0.11 mA lower (docs/runs/iref_open.txt) |
+
+## Third revision: DR-20..DR-24 and the review of the G_m loop's plan
+
+Source: `signoff run signoff/pga.toml` on this commit (pga_quad and pga_fvs extracted, the rest schematic, before
+trim), figures tt / ss_cold / fs_hot / sf_hot / ff_cold, unless a make target is named. F1..F8 are the findings of
+the reviewer who read only the specification and the plan of a G_m loop (a 1:64 replica of the quad on replica
+followers, held at G_m,r = 1/R_ref, setting follower B's current).
+
+| id | failing case | severity | fix, or the reason for none | test or run, and result |
+|---|---|---|---|---|
+| DR-20 | G_m = gm_B H_B - gm_A H_A amplifies the A/B phase difference | major | none in this revision: follower B's sinks were split into units (offset) and its current now follows a law of its own; matching the followers' dynamics is open | ac bench: bw_lo 661 / 547 / 686 / 766 / 661 MHz; fvs bench 66.8 / 76.9 / 66.9 / 60.6 / 69.9 deg. Open (bw_lo out of reach) |
+| DR-21 | Pole budget: output node, folding node, fold ratio | major | the bandwidth rows are locked out of reach; what 1 GHz would cost is recorded | `make bw-current` (docs/runs/bw_current.txt, schematic): bw_lo passes 1 GHz near 1.4 x the followers' and tail current (about 8 mA), bw_hi moves under 3 % |
+| DR-22 | Gain spread is G_m R_B itself, 1.20 ff/ss at -40 C | blocking | follower B's bias law: 1.13 I_B less 0.06 of the tail reference (pga_bias isrc_fvsb into pga_fvs ibnb); the low-range segment shortened to set the high-to-low ratio | ac bench: gain_lo 2.05 / 1.82 / 1.84 / 1.82 / 2.09, gain_hi 5.42 / 4.53 / 4.86 / 4.72 / 5.45 V/V: met. top bench (word +5): function 7.4 / 10.5 / 10.5 / 10.8 / 8.2 %: open |
+| DR-23 | Supply over 6.0 mA; idd summed whatever columns were written | blocking | tail reference 15 % lower (Mr 1.28u); post_idd requires every block's share and no other | idd bench 5.44 / 5.00 / 5.88 / 5.97 / 5.00 mA: met. tests/test_measure.py test_post_idd_missing_share_fails, test_post_idd_unknown_column_fails |
+| DR-24 | The model is fitted to the pga it is compared with | major | not in this revision (the model's parameters from block runs come with the views' revision) | model_gain 1.35 / 1.91 / 2.71 / 1.88 / 1.37 %; the fold-cascode fault re-cut for the units still moves it (71 % at tt) |
+| F1 | A 1:64 replica's offset (sigma Vt 3.9 mV on 1 um^2, times (u +- Vb/2)/Vb) is 15 mV against a 70 mV test voltage: gain sigma about 20 % | blocking | the loop is not built; the gain is held by a bias law instead | `make gmloop-replica` (docs/runs/gmloop_replica.txt): twelve seeds at tt, gain_lo 1.31-2.67 V/V |
+| F2 | Replica followers narrower than whole fingers shift the replica's Vb by about 38 mV | blocking | moot (no loop); the replica run used whole-finger followers at 1:8 and 1:9.5 | run above: replica Vb within a few mV at the five corners |
+| F3 | Supply at the sf process with the loop's 0.15 mA | major | moot (no loop); the tail cut alone holds the row | idd 5.97 mA at the sf process: met, 0.03 mA to spare |
+| F4 | The loop's crossover 1.3-6 MHz, near the fold reference's loop, and slew from the comparator's error | major | moot (no loop) | none |
+| F5 | Output range +-44 % on I1_B is +-35-46 % on Vb, not +-18 % | major | moot (no loop); the bias law moves B's current 4-9 % from the constant-gm value | bias law run (design notes 63) |
+| F6 | 19/16 units of B's sink cannot be built | minor | moot (no loop) | none |
+| F7 | R_ref not derived from the replica's pass | minor | moot (no loop) | none |
+| F8 | The high-to-low ratio (2.26-2.41) is outside any loop | minor | low-range segment 8.2 to 7.0 um: ratio 2.49-2.64 | ac bench gains above |
+| matched core | A cascoded beta multiplier with M2 in its own p-well halves the law's spread but its operating point fails at ss_cold | blocking | not kept; the committed core stays and the bias law takes up its error | design notes 62 |
+| thd_lo | thd_lo at the hot corners is follower B's distortion multiplied by the quad, not the load | major | open | thd bench: -41.6 / -38.9 / -35.8 / -38.2 / -43.3 dBc; `make thd-supply`; design notes 65 |
+| offset | Follower B's sinks and the fold cascodes were single draws | major | units as drawn, B's sinks at L = 2.5 um | offset bench, 30 seeds a corner: met at every corner (4.46 mV at ff_cold); `make dr3` 4.49 mV at ff_cold (schematic) |
