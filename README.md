@@ -101,8 +101,9 @@ What misses, in short (each with its attempts in docs/design-notes.md):
 
 - Bandwidth, both ranges: out of reach of this architecture within the supply row, locked with its attempts. A
   sweep of the followers' and the tail's current (`make bw-current`, docs/runs/bw_current.txt, schematic) records
-  what it would cost: the low range passes 1 GHz near 1.4 times the followers' and tail current, about 8 mA of
-  supply at tt, while the high range, set by its output pole, hardly moves.
+  what it would cost: the low range passes 1 GHz near 1.4 times the followers' and tail current at tt (about 7 mA
+  of supply) and 1.5 times at ss_cold (1029 MHz, 7.8 mA), with the gain rising too, while the high range, set by
+  its output pole, hardly moves (243-259 MHz).
 - function at ss_cold, fs_hot and sf_hot (10.5-10.8 %): the gain rows are held by follower B's bias law (1.13 I_B
   less 0.06 of the tail reference) to 1.82-2.09 and 4.53-5.45 V/V, and the transient's settled gains sit about 2 %
   under the ac figures. A replica G_m loop was rejected by review: its replica's offset gives about 24 % sigma of

@@ -97,7 +97,7 @@ followers, held at G_m,r = 1/R_ref, setting follower B's current).
 | id | failing case | severity | fix, or the reason for none | test or run, and result |
 |---|---|---|---|---|
 | DR-20 | G_m = gm_B H_B - gm_A H_A amplifies the A/B phase difference | major | none in this revision: follower B's sinks were split into units (offset) and its current now follows a law of its own; matching the followers' dynamics is open | ac bench: bw_lo 661 / 547 / 686 / 766 / 661 MHz; fvs bench 66.8 / 76.9 / 66.9 / 60.6 / 69.9 deg. Open (bw_lo out of reach) |
-| DR-21 | Pole budget: output node, folding node, fold ratio | major | the bandwidth rows are locked out of reach; what 1 GHz would cost is recorded | `make bw-current` (docs/runs/bw_current.txt, schematic): bw_lo passes 1 GHz near 1.4 x the followers' and tail current (about 8 mA), bw_hi moves under 3 % |
+| DR-21 | Pole budget: output node, folding node, fold ratio | major | the bandwidth rows are locked out of reach; what 1 GHz would cost is recorded | `make bw-current` (docs/runs/bw_current.txt, schematic): bw_lo 745 / 953 / 1139 / 1425 MHz at 1 / 1.25 / 1.5 / 2 x the followers' and tail current at tt (5.4 / 6.5 / 7.5 / 9.5 mA), 1029 MHz at 1.5 x at ss_cold; bw_hi 243-259 MHz throughout |
 | DR-22 | Gain spread is G_m R_B itself, 1.20 ff/ss at -40 C | blocking | follower B's bias law: 1.13 I_B less 0.06 of the tail reference (pga_bias isrc_fvsb into pga_fvs ibnb); the low-range segment shortened to set the high-to-low ratio | ac bench: gain_lo 2.05 / 1.82 / 1.84 / 1.82 / 2.09, gain_hi 5.42 / 4.53 / 4.86 / 4.72 / 5.45 V/V: met. top bench (word +5): function 7.4 / 10.5 / 10.5 / 10.8 / 8.2 %: open |
 | DR-23 | Supply over 6.0 mA; idd summed whatever columns were written | blocking | tail reference 15 % lower (Mr 1.28u); post_idd requires every block's share and no other | idd bench 5.44 / 5.00 / 5.88 / 5.97 / 5.00 mA: met. tests/test_measure.py test_post_idd_missing_share_fails, test_post_idd_unknown_column_fails |
 | DR-24 | The model is fitted to the pga it is compared with | major | not in this revision (the model's parameters from block runs come with the views' revision) | model_gain 1.35 / 1.91 / 2.71 / 1.88 / 1.37 %; the fold-cascode fault re-cut for the units still moves it (71 % at tt) |
