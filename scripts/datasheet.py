@@ -216,18 +216,8 @@ def offsets(run):
     """{corner: [30 offsets in mV]} from each seed's post.log."""
     out = {}
     for c in CORNERS:
-        vals = []
-        for n in range(1, SAMPLES + 1):
-            p = os.path.join(run, "spec", "offset", f"{c}_sample_{n}", "post.log")
-            if not os.path.isfile(p):
-                raise SheetError(f"missing {p}")
-            m = re.findall(r"(?m)^vos_hi_mv = (\S+)$", open(p).read())
-            if len(m) != 1:
-                raise SheetError(f"{p}: want one vos_hi_mv line")
-            try:
-                vals.append(float(m[0]))
-            except ValueError:
-                raise SheetError(f"{p}: not a number: {m[0]}")
+        vals = [post_figure(os.path.join(run, "spec", "offset", f"{c}_sample_{n}", "post.log"), "vos_hi_mv")
+                for n in range(1, SAMPLES + 1)]
         out[c] = vals
     return out
 
