@@ -29,7 +29,7 @@ define corner_runs
 	  for c in $(2); do $(PYTHON) scripts/run_deck.py $(1) --corner $$c || exit 1; done; } > $(3)
 endef
 
-.PHONY: bw-current gmloop-replica datasheet iref-open trim-extremes slow-ramp logic-bench flow model-records results-table sim test signoff runs bench dr1 dr3 dr9 dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings thd-supply plots deps clean
+.PHONY: bw-current gmloop-replica datasheet iref-open trim-extremes slow-ramp logic-bench flow model-records results-table sim test signoff runs bench dr1 dr3 dr9 dr12 dr17 fvs-alone load-alone fold-loop load-startup offset-corners dac-carry crossings extracted thd-supply plots deps clean
 
 # Python packages the project imports (the tools themselves -- ngspice, yosys, the kit, signoff -- are the
 # machine's); installed only where missing
@@ -120,19 +120,25 @@ fold-loop:
 load-startup:
 	$(call corner_runs,benches/runs/load_startup.sp,ss_cold ff_cold,docs/runs/load_startup.txt)
 
-# the crossings of the specification's ranges that no locked corner holds (schematic, outside CI)
-crossings: logic
+# the drawn blocks' extracted netlists (build/extracted), for the runs outside sign-off
+extracted: layout
+	$(SIGNOFF) extract signoff/pga_quad.toml
+	$(SIGNOFF) extract signoff/pga_fvs.toml
+
+# the crossings of the specification's ranges that no locked corner holds, and the gain over the supply and
+# temperature grid at tt, ss and ff with typical passives (schematic with the drawn blocks extracted, outside CI)
+crossings: logic extracted
 	@mkdir -p docs/runs
 	$(PYTHON) scripts/crossings.py > docs/runs/crossings.txt
 
 # thd bench at the fs process and 85 C (fs_hot's bcs passives) at 1.14, 1.20 and 1.26 V (schematic, outside CI)
-THD_SUPPLY_X = import sys; sys.path.insert(0, "scripts"); import crossings; lim = crossings.limits(); \
+THD_SUPPLY_X = import sys; sys.path.insert(0, "scripts"); import crossings; lim = crossings.limits(); crossings.cells_dir(); \
 	cs = [dict(name="fs_85c_%dmv" % round(1000 * v), process="fs", vdd=v, temp=85, res="bcs", cap="bcs") for v in (1.14, 1.20, 1.26)]; \
 	[print("%s (fs, %.2f V, 85 C, res bcs, cap bcs; run in build/runs/thd-%s): " % (c["name"], c["vdd"], c["name"]) \
 	+ " ".join(crossings.verdicts(crossings.run_bench("thd", c), "thd", lim)[0]), flush=True) for c in cs]
-thd-supply: logic
+thd-supply: logic extracted
 	@mkdir -p docs/runs
-	{ echo "# command: $(PYTHON) -c THD_SUPPLY_X (this Makefile): scripts/crossings.py's run_bench of benches/thd.sp at three custom corners, schematic cells, before trim"; \
+	{ echo "# command: $(PYTHON) -c THD_SUPPLY_X (this Makefile): scripts/crossings.py's run_bench of benches/thd.sp at three custom corners, schematic cells with pga_quad and pga_fvs extracted, before trim"; \
 	  $(PYTHON) -c '$(THD_SUPPLY_X)' || exit 1; } > docs/runs/thd_supply.txt
 
 offset-corners: logic

@@ -6,17 +6,7 @@
 .include benches/lib/outload.spice
 .include benches/lib/eq_pair.spice
 .include benches/lib/word.spice
-.param rngh=0 vdc=0 wd=0
-Vdd vdd 0 {vdd}
-Vip sp 0 dc {0.3+vdc/2} ac 0.5
-Vin sn 0 dc {0.3-vdc/2} ac -0.5
-Rsp sp inp 50
-Rsn sn inn 50
-Iref vdd iref 100u
-Vrng rng 0 {rngh*vdd}
-Xw trim0 trim1 trim2 trim3 trim4 trim5 0 word_pins w={wd} vh={vdd}
-Xdut vdd 0 inp inn outp outn iref rng trim0 trim1 trim2 trim3 trim4 trim5 pga_top
-Xld outp outn 0 outload
+.include benches/lib/ac_drive.spice
 * unloaded copy for the outputs' own capacitance (the IP's, without the 150 fF and the equalizer pair): inputs
 * held at their common mode through 50 ohm, 1 A (AC) into zop and out of zon
 Vzp zsp 0 0.3

@@ -16,6 +16,8 @@
 *                                      source diode (fold sources: half the tail plus the fold current).
 *   itailn                             the same current as a cascoded PMOS SOURCE, for pga_load's NMOS
 *                                      sink diode (output sinks).
+*   isrc_fvsb                          cascoded PMOS source less two cascoded NMOS copies, follower B's
+*                                      sink diode: its own law (beside Mp2 below).
 *
 * Core: NMOS beta multiplier. M1 (diode) and M2 (4 units of M1, rppd R_B in its source) carry equal
 * currents forced by the PMOS mirror M3/M4, so Vgs1 - Vgs2 = I_B*R_B and, in square law,
@@ -124,11 +126,17 @@ XMp1  p1 pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XMp1c isrc_fvs vcp p1 vdd sg13_lv_pmos w=32u l=0.5u ng=4
 XMp3  p3 pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 XMp3c isrc_cmfb vcp p3 vdd sg13_lv_pmos w=32u l=0.5u ng=4
-* follower B's bias: 1.13 I_B less 0.06 of the tail reference, so Vb falls where the tail law is
-* strongest (fast NMOS, cold) and the gain holds within the window at every corner
-XMp2  p2 pg vdd vdd sg13_lv_pmos w=36.28u l=1u ng=4
-XMp2c isrc_fvsb vcp p2 vdd sg13_lv_pmos w=36.28u l=0.5u ng=4
-XMqf  qfd tq vss vss sg13_lv_nmos w=2.9u l=2u ng=1
+* follower B's bias: 1.238 I_B, less 0.189 of the v2 stack's current (Mb1 mirrored: (vdd - v2)/R4, which
+* rises with the supply) and 0.038 of the tail reference (largest at the fast process, cold), so Vb falls
+* where the quad's and the fold's gain at a fixed Vb rise and the gain holds within its window over the
+* supply and temperature ranges at tt, ss and ff
+XMp2  p2 pg vdd vdd sg13_lv_pmos w=39.63u l=1u ng=4
+XMp2c isrc_fvsb vcp p2 vdd sg13_lv_pmos w=39.63u l=0.5u ng=4
+* Mvq: 0.189 of Mb1 (14u/0.8u, same L); Mvqc: its cascode, as the sinks'
+XMvq  vqd vb vss vss sg13_lv_nmos w=2.64u l=0.8u ng=1
+XMvqc isrc_fvsb vcn vqd vss sg13_lv_nmos w=2u l=0.5u ng=1
+* Mqf: 0.038 of the tail reference (Mqr 40u/2u); Mqfc: its cascode
+XMqf  qfd tq vss vss sg13_lv_nmos w=1.54u l=2u ng=1
 XMqfc isrc_fvsb vcn qfd vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * ---- constant-overdrive tail bias (DR-1, DR-17) ----

@@ -167,9 +167,9 @@ XMnc2 vnc vnc vss vss sg13_lv_nmos w=0.40u l=2u ng=1
 * high range: R_hi half, ~2.17 kOhm
 XRhp outp vgd vss rppd w=2u l=16.5u b=0
 XRhn vgd outn vss rppd w=2u l=16.5u b=0
-* low-range segment halves, ~1.1 kOhm
-XRlp outp la vss rppd w=2u l=7.0u b=0
-XRln lb outn vss rppd w=2u l=7.0u b=0
+* low-range segment halves, ~1.2 kOhm
+XRlp outp la vss rppd w=2u l=7.55u b=0
+XRln lb outn vss rppd w=2u l=7.55u b=0
 * range switch at the segment's midpoint (0.60 V): NMOS in an isolation box, p-well on vgd; PMOS, n-well on vgd.
 * Ron 68 ohm tt, 113 ss_cold, 88 fs_hot, 107 sf_hot, 39 ff_cold (benches/runs/switch_ron.sp): gain_lo moves
 * -0.7..+1.1 % against tt (1.8 % spread). Off, 34 fF a side at la/lb, seen through the segment in the high range.

@@ -55,7 +55,9 @@ BENCH = {"function_tt": "top", "function": "top", "gain_lo": "ac", "gain_hi": "a
          "trim_neg": "trim", "trim_step": "trim", "trim_monotonic": "trim", "cmfb_pm_lo": "cmfb",
          "cmfb_pm_hi": "cmfb", "fvs_pm": "fvs", "startup": "startup", "idd": "idd", "model_gain": "model",
          "noise": "noise", "im3": "model", "logic_bench": "logic", "flow_violations": "flow",
-         "flow_slack_slow": "flow", "flow_slack_fast": "flow"}
+         "flow_slack_slow": "flow", "flow_slack_fast": "flow",
+         "gain_lo_span": "gain (1.14 / 1.20 / 1.26 V x -40 / 27 / 85 C)",
+         "gain_hi_span": "gain (1.14 / 1.20 / 1.26 V x -40 / 27 / 85 C)"}
 
 
 class SheetError(Exception):
@@ -83,7 +85,7 @@ def rows_table(vals, units, specs):
         v = vals.get(name)
         if not v:
             raise SheetError(f"row {name} has no figure in the run")
-        cells = [rt.fmt(v[c]) if c in v else "" for c in CORNERS]
+        cells = [rt.cell(v[c]) if c in v else "" for c in CORNERS]
         verdict = rt.verdict(v, lo, hi)
         if verdict != "met":
             missed.append(f"{label} {verdict}")
@@ -309,6 +311,7 @@ def main(argv):
     try:
         vals, units = rt.read_values(os.path.join(need_dir(os.path.join(run, "spec")), "values.csv"))
         specs = rt.read_limits(os.path.join(ROOT, "signoff", "pga.limits.toml"))
+        specs += rt.read_project_rows(os.path.join(ROOT, "signoff", "pga.toml"))
         params = model_params(run)
         offs = offsets(run)
         pts, head = read_records(os.path.join(ROOT, "docs", "runs", "model_records.txt"))

@@ -3,6 +3,8 @@ import math
 import os
 import sys
 
+import pytest
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
 import crossings  # noqa: E402
 
@@ -54,3 +56,36 @@ def test_empty_run_fails():
 def test_unlocked_figure_printed_plain_and_other_bench_rows_ignored():
     words, missing = crossings.verdicts({"bw_lo_mhz": 1100, "gain_lo_vv": 2.0, "m_quad": 0.25}, "ac", LIM)
     assert missing == 0 and "m_quad=0.25" in words and not any("thd" in w for w in words)
+
+
+def test_gain_bench_judged_by_the_ac_gain_rows_and_its_missing_figure_counted():
+    lim = dict(LIM, **{"ac.gain_hi_vv": ("gain_hi", 4.5, 5.5)})
+    words, missing = crossings.verdicts({"gain_lo_vv": 2.3, "gain_hi_vv": 5.0}, "gain", lim)
+    assert missing == 0 and "gain_lo_vv=2.3 [gain_lo MISSED]" in words and "gain_hi_vv=5 [gain_hi met]" in words
+    words, missing = crossings.verdicts({"gain_hi_vv": 4.4}, "gain", lim)
+    assert missing == 1 and "gain_lo_vv=MISSING" in words and "gain_hi_vv=4.4 [gain_hi MISSED]" in words
+    assert not any("bw_lo" in w for w in words)
+
+
+def test_grid_holds_every_supply_and_temperature_crossing_of_three_processes():
+    keys = {(c["process"], c["vdd"], c["temp"]) for c in crossings.GRID}
+    assert len(keys) == len(crossings.GRID) == 27
+    assert {c["res"] for c in crossings.GRID} == {"typ"} and {c["cap"] for c in crossings.GRID} == {"typ"}
+    for case in (("tt", 1.26, 27), ("ff", 1.26, 85), ("ff", 1.2, 27), ("ss", 1.14, -40)):
+        assert case in keys
+
+
+def test_cells_dir_fails_without_the_extraction(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    (root / "cells" / "pga_bias.spice").write_text("* bias\n")
+    monkeypatch.setattr(crossings.run_deck, "ROOT", str(root))
+    monkeypatch.setattr(crossings, "CELLS", str(tmp_path / "out"))
+    with pytest.raises(RuntimeError):
+        crossings.cells_dir()
+    (root / "build" / "extracted").mkdir(parents=True)
+    for cell in crossings.DRAWN:
+        (root / "build" / "extracted" / f"{cell}.spice").write_text(f"* {cell}, extracted\n")
+    out = crossings.cells_dir()
+    assert open(os.path.join(out, "pga_quad.spice")).read() == "* pga_quad, extracted\n"
+    assert open(os.path.join(out, "pga_bias.spice")).read() == "* bias\n"

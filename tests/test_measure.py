@@ -834,3 +834,40 @@ def test_post_top_ideal_steps_read_no_overshoot(tmp_path, capsys):
     top_run(tmp_path, 1.0 - 1e-9, 1.0 - 1e-9)
     m.post_top(str(tmp_path))
     assert figures(capsys)["overshoot_lo_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+# --- gain bench ------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("g_lo, g_hi", [(1.9, 5.3), (2.2, 4.6)])
+def test_post_gain_known_gains_ranges_not_swapped(tmp_path, capsys, g_lo, g_hi):
+    f = np.logspace(6, 8, 21)
+    write_complex(tmp_path / "gain_lo.dat", f, one_pole(f, g_lo, 700e6))
+    write_complex(tmp_path / "gain_hi.dat", f, one_pole(f, g_hi, 250e6))
+    m.post_gain(str(tmp_path))
+    out = capsys.readouterr().out
+    got_lo = float(out.split("gain_lo_vv = ")[1].split()[0])
+    got_hi = float(out.split("gain_hi_vv = ")[1].split()[0])
+    # a one-pole response at 10 MHz reads 0.1 % (lo) and 0.08 % (hi) under its DC gain
+    assert got_lo == pytest.approx(g_lo / math.sqrt(1 + (10 / 700) ** 2), rel=1e-4)
+    assert got_hi == pytest.approx(g_hi / math.sqrt(1 + (10 / 250) ** 2), rel=1e-4)
+
+
+def test_post_gain_inverted_reads_negative(tmp_path, capsys):
+    f = np.logspace(6, 8, 21)
+    write_complex(tmp_path / "gain_lo.dat", f, -one_pole(f, 2.0, 700e6))
+    write_complex(tmp_path / "gain_hi.dat", f, one_pole(f, 5.0, 250e6))
+    m.post_gain(str(tmp_path))
+    assert float(capsys.readouterr().out.split("gain_lo_vv = ")[1].split()[0]) < -1.9
+
+
+def test_post_gain_missing_or_garbled_fails(tmp_path):
+    f = np.logspace(6, 8, 21)
+    write_complex(tmp_path / "gain_lo.dat", f, one_pole(f, 2.0, 700e6))
+    with pytest.raises(m.MeasureError):
+        m.post_gain(str(tmp_path))  # no gain_hi.dat
+    (tmp_path / "gain_hi.dat").write_text("frequency h h\n1e6 5.0\n1e7 nan 0\n1e8 4.9 0\n")
+    with pytest.raises(m.MeasureError):
+        m.post_gain(str(tmp_path))
+    f2 = np.logspace(7.5, 8, 5)  # a sweep that starts above 10 MHz
+    write_complex(tmp_path / "gain_hi.dat", f2, one_pole(f2, 5.0, 250e6))
+    with pytest.raises(m.MeasureError):
+        m.post_gain(str(tmp_path))

@@ -59,3 +59,21 @@ def test_wrong_header_fails(tmp_path):
     p.write_text("a,b,c,d\ngain_lo,tt,2.0,V/V\n")
     with pytest.raises(rt.TableError):
         rt.read_values(str(p))
+
+
+@pytest.mark.parametrize("order", [("2.3", "1.9"), ("1.9", "2.3")])
+def test_several_figures_at_a_corner_give_their_span_and_each_is_judged(tmp_path, order):
+    body = "".join(f"gain_lo,\"tt temp={t} vdd=1.2\",{x},V/V,x\n" for t, x in zip((-40, 85), order))
+    vals, units = rt.read_values(write(tmp_path, body))
+    line = rt.table(vals, units, SPECS[:1]).splitlines()[2]
+    assert line == "| gain_lo | >= 1.8 .. <= 2.2 | V/V | 1.9..2.3 |  |  |  |  | missed at tt |"
+    vals, units = rt.read_values(write(tmp_path, "gain_lo,tt temp=-40,1.9,V/V,x\ngain_lo,tt temp=85,2.1,V/V,x\n"))
+    assert rt.table(vals, units, SPECS[:1]).splitlines()[2].endswith("| 1.9..2.1 |  |  |  |  | met |")
+
+
+def test_project_rows_read_from_the_configuration(tmp_path):
+    p = tmp_path / "c.toml"
+    p.write_text('[[spec]]\nname = "gain_lo_span"\nfigure = "gain.gain_lo_vv"\nmin = 1.8\nmax = 2.2\n')
+    assert [r["name"] for r in rt.read_project_rows(str(p))] == ["gain_lo_span"]
+    p.write_text('name = "x"\n')
+    assert rt.read_project_rows(str(p)) == []

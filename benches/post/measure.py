@@ -385,6 +385,12 @@ def post_ac(d):
     post_headroom(d)
 
 
+def post_gain(d):
+    for tag in ("lo", "hi"):
+        a = load_complex(os.path.join(d, f"gain_{tag}.dat"), ["h"])
+        emit(f"gain_{tag}_vv", signed_gain(a["frequency"], a["h"], 10e6))
+
+
 def post_headroom(d, top="cells/pga_top.spice"):
     """Margins Vds - Vdsat by role at the low-range peak (word 0), the fold cascodes' smallest current
     with words +31 and -32, and the flipped followers' feedback devices' smallest current (benches/post/
@@ -523,7 +529,7 @@ def post_idd(d):
     emit("idd_ma", total * 1e3)
 
 
-BENCHES = {"top": post_top, "ac": post_ac, "thd": post_thd, "offset": post_offset, "trim": post_trim,
+BENCHES = {"top": post_top, "ac": post_ac, "gain": post_gain, "thd": post_thd, "offset": post_offset, "trim": post_trim,
            "cmfb": post_cmfb, "startup": post_startup, "idd": post_idd}
 
 

@@ -371,3 +371,26 @@ otherwise `signoff sim` with pga_quad and pga_fvs extracted; before trim.
     box's diodes needed an n-well node in the bias core (note 62). The sign-off's spice options gained itl1 and
     itl2 (the DC iteration limits, 1000 and 500) while the cascoded core was tried; they are kept and raise only the
     solver's iteration count.
+70. **Gain inside the supply and temperature ranges.** The law of note 63 was set on the five corners, where tt
+    sits at 1.20 V alone and ff at 1.26 V, -40 C alone; the gain bench at every crossing of 1.14 / 1.20 / 1.26 V and
+    -40 / 27 / 85 C read 4.47-5.86 V/V (high range) at tt, ss and ff. 0 V ammeters between the quad's drains and the
+    folding nodes split the gain into the quad's G_m and the fold's transimpedance: at a fixed Vb the gain rose
+    about 4 % per 120 mV of supply (G_m with the quad's Vds, the fold's share as the fold cascodes' Vds grows), and
+    over temperature it peaked near 27 C (G_m falls hot faster than Vb rises; the fold's share rises hot). A re-fit
+    of the two-term law could not cover the spread: the corners' own figures set its two weights. Fix: a third,
+    supply-sensitive term. Follower B's current is now 1.238 I_B, less 0.189 of the v2 stack's current (a copy of
+    Mb1, (vdd - v2)/R4, which rises with the supply) and 0.038 of the tail reference; the low-range segment is
+    7.55 um. The weights came from a minimax fit of the gains at 52 crossings (tt, ss and ff at every supply and
+    temperature crossing with typical resistors, ss and ff with the high ones, low resistors at the hot low supply
+    and at 27 C, fs_hot, sf_hot), linear in the three widths about a first point (scratch runs, schematic cells,
+    quad and followers extracted), with Vb at fs_hot and sf_hot no higher than before (167 and 174 mV against 176:
+    thd_lo) and at least 72 mV at ff_cold (77 before: offset).
+    Not kept: a share of rsil in each load and reference resistor (its +3100 ppm/K would cancel the hot fall:
+    +-6.0 to 7.5 % at a 0.2-0.5 share), because the loads are rppd by the specification; an rppd current from vdd
+    into a diode as the supply term (too strong at 0.5 uA, 13 % worst); fold cascodes of L = 0.15-0.18 um (1 % of
+    the supply term, bandwidth lost). Left: the slow-NMOS, fast-PMOS process at 1.26 V, 27 C with high resistors,
+    which no weighting of the three terms brings inside the window together with the hot corners.
+71. **The top bench read ss_cold before it settled.** At ss_cold the bias starts about 1.0 us into the top bench and
+    the output common mode is within 10 mV of its final value only at about 1.8 us; the square wave began at 1.5 us,
+    so the low range's gain was read with the common mode still falling (0.69 to 0.65 V over its windows). The
+    same held for the circuit before note 70. Fix: the stimulus and the range toggle 1 us later (2.5 and 2.59 us).
