@@ -162,8 +162,8 @@ XMnc1 vnc ibt vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=2
 XMnc2 vnc vnc vss vss sg13_lv_nmos w=0.40u l=2u ng=1
 *
 * --- loads: rppd, w = 2u ---
-* Fold transimpedance per side (quad current at fp/fn to the output; tt, benches/runs/load_alone.sp): see
-* docs/runs/load_alone.txt; R_half 664 / 1616 ohm (lo/hi) at the outputs (tt), of which the fold passes 81 %.
+* Fold transimpedance per side (quad current at fp/fn to the output; tt, benches/runs/load_alone.sp through
+* scripts/run_deck.py): R_half 637 / 1636 ohm (lo/hi) at the outputs, of which the fold passes 81 %.
 * high range: R_hi half, ~2.17 kOhm
 XRhp outp vgd vss rppd w=2u l=16.5u b=0
 XRhn vgd outn vss rppd w=2u l=16.5u b=0

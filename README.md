@@ -17,9 +17,11 @@ datasheet: [docs/datasheet.md](docs/datasheet.md).
 
 Verdict of this commit: not releasable. The sign-off of the pga ends SIGNOFF OPEN, so every failed item is on the
 pending list, and a release run (`signoff run signoff/pga.toml --release`) fails. The gain rows, the offset, the
-supply, the trim, every loop, the start-up, the model and the logic are met at the five corners. Open are the
-function row at the slow and hot corners (10.5-10.8 % against 10 %), thd_lo at ss_cold, fs_hot and sf_hot, and
-the two bandwidth rows, which are locked as out of reach with their best figures. The drawn blocks' own
+supply, the trim, every loop, the start-up, the model and the logic are met at the five corners, and the gain rows
+also at every supply and temperature crossing of the typical, slow and fast processes (gain_lo_span,
+gain_hi_span). Open are the function row at fs_hot (10.7 % against 10 %), thd_lo at fs_hot and sf_hot and at the
+typical process at 1.14 V, 85 C, three crossings of the ranges that no locked corner holds, and the two bandwidth
+rows, which are locked as out of reach with their best figures. The drawn blocks' own
 sign-offs (signoff/pga_quad.toml, signoff/pga_fvs.toml) end SIGNOFF PASS. `signoff/pending` lists each open item
 with its figure, its attempts and its reason, and CI prints it.
 
@@ -57,45 +59,49 @@ with its figure, its attempts and its reason, and CI prints it.
 
 ## Results
 
-Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on this commit's circuit: pga_quad and pga_fvs extracted from their
+Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit f6944d4, this circuit: pga_quad and pga_fvs extracted from their
 layouts, the other blocks schematic (the sign-off table labels the run "schematic" because not every block is
 drawn). Every row is before trim except the function rows, which run the top bench at trim word +5, and the trim
 rows, which sweep the words -32..+31. A start-up figure of 0 us means that the bias current and the output common
 mode had settled by the end of the 10 us supply ramp. The table is docs/results_table.md, written by `make results-table` (scripts/results_table.py)
 from that run's figures (CI prints its own wall time as its last line). Corners: tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), fs_hot (1.14 V, 85 C), sf_hot
 (1.14 V, 85 C), ff_cold (1.26 V, -40 C); the idd row is at 1.20 V, 27 C with each corner's process; function_tt runs
-at tt only; noise and im3 are stretch rows that gate nothing. model_gain and im3 come from the Verilog-A model
+at tt only; noise and im3 are stretch rows that gate nothing; gain_lo_span and gain_hi_span are the project's own
+rows (signoff/pga.toml): the gain bench at 1.14 / 1.20 / 1.26 V and -40 / 27 / 85 C at the processes and passives
+of tt, ss_cold and ff_cold, each cell the span of its nine figures. model_gain and im3 come from the Verilog-A model
 (parameters from the transistors at each corner), logic_bench from Icarus and the flow rows from the kit's stock
 OpenROAD flow (run once; the slow and fast Liberty corners are its own). The datasheet gives each row's source
 and trim state: [docs/datasheet.md](docs/datasheet.md).
 
 | row | limit | unit | tt | ss_cold | fs_hot | sf_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | <= 10 | % | 6.92 |  |  |  |  | met |
-| function | <= 10 | % | 6.92 | 6.52 | 9.95 | 11.8 | 23.3 | missed at sf_hot, ff_cold |
-| gain_lo | >= 1.8 .. <= 2.2 | V/V | 2.18 | 2.09 | 1.9 | 1.88 | 2.51 | missed at ff_cold |
-| gain_hi | >= 4.5 .. <= 5.5 | V/V | 5.24 | 4.73 | 4.58 | 4.47 | 5.91 | missed at sf_hot, ff_cold |
-| bw_lo | >= 1000 | MHz | 623 | 534 | 629 | 699 | 634 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
-| bw_hi | >= 450 | MHz | 253 | 250 | 254 | 266 | 256 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
-| thd_lo | <= -40 | dBc | -44.5 | -42.9 | -38.4 | -40.4 | -48 | missed at fs_hot |
-| thd_hi | <= -40 | dBc | -55.3 | -51.7 | -49.1 | -48.1 | -57.1 | met |
-| offset_sigma | <= 5 | mV | 3.79 | 4.91 | 3.08 | 3.26 | 5.18 | missed at ff_cold |
-| trim_pos | >= 15 | mV | 18.6 | 19.4 | 19.5 | 19.9 | 17.5 | met |
-| trim_neg | <= -15 | mV | -19.2 | -20.1 | -20.1 | -20.6 | -18 | met |
-| trim_step | <= 0.8 | mV | 0.608 | 0.638 | 0.638 | 0.652 | 0.572 | met |
-| trim_monotonic | >= 0 | mV | 0.556 | 0.574 | 0.583 | 0.596 | 0.514 | met |
-| cmfb_pm_lo | >= 55 | deg | 70.1 | 69.7 | 73.8 | 76.4 | 60.9 | met |
-| cmfb_pm_hi | >= 55 | deg | 70.3 | 69.9 | 74.1 | 76.6 | 61 | met |
-| fvs_pm | >= 55 | deg | 67.6 | 75.6 | 66 | 62.6 | 68.8 | met |
+| function_tt | <= 10 | % | 4.41 |  |  |  |  | met |
+| function | <= 10 | % | 4.41 | 3.91 | 10.7 | 8.03 | 2.08 | missed at fs_hot |
+| gain_lo | >= 1.8 .. <= 2.2 | V/V | 2.08 | 2.13 | 1.83 | 1.88 | 2.06 | met |
+| gain_hi | >= 4.5 .. <= 5.5 | V/V | 5.27 | 5.1 | 4.63 | 4.66 | 5.14 | met |
+| bw_lo | >= 1000 | MHz | 639 | 557 | 657 | 751 | 690 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
+| bw_hi | >= 450 | MHz | 252 | 251 | 254 | 267 | 262 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
+| thd_lo | <= -40 | dBc | -42.1 | -41.4 | -36.5 | -38.9 | -43.2 | missed at fs_hot, sf_hot |
+| thd_hi | <= -40 | dBc | -55.4 | -53 | -49.2 | -48.8 | -56.9 | met |
+| offset_sigma | <= 5 | mV | 2.95 | 3.71 | 2.45 | 2.42 | 4.68 | met |
+| trim_pos | >= 15 | mV | 18.6 | 18.3 | 19.3 | 19 | 20.4 | met |
+| trim_neg | <= -15 | mV | -19.2 | -18.9 | -19.9 | -19.6 | -21 | met |
+| trim_step | <= 0.8 | mV | 0.608 | 0.6 | 0.63 | 0.621 | 0.669 | met |
+| trim_monotonic | >= 0 | mV | 0.556 | 0.54 | 0.576 | 0.568 | 0.6 | met |
+| cmfb_pm_lo | >= 55 | deg | 69 | 68.8 | 72 | 75.5 | 60.3 | met |
+| cmfb_pm_hi | >= 55 | deg | 69.2 | 69 | 72.3 | 75.7 | 60.4 | met |
+| fvs_pm | >= 55 | deg | 68.5 | 73.8 | 66.9 | 61.2 | 69.9 | met |
 | startup | <= 5 | us | 0 | 0 | 0 | 0 | 0 | met |
-| idd | <= 6.0 | mA | 6.02 | 5.58 | 6.47 | 6.61 | 5.62 | missed at tt, fs_hot, sf_hot |
-| model_gain | <= 3 | % | 1.35 | 1.83 | 2.47 | 1.78 | 1.17 | met |
-| noise (stretch) | <= 12 | nV/rtHz | 26.2 | 32.4 | 24 | 23.8 | 30.1 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
-| im3 (stretch) | <= -45 | dBc | -54.6 | -50.6 | -50 | -49.3 | -56.1 | met |
+| idd | <= 6.0 | mA | 5.43 | 5.01 | 5.86 | 5.98 | 5.06 | met |
+| model_gain | <= 3 | % | 1.35 | 1.73 | 2.51 | 1.86 | 1.58 | met |
+| noise (stretch) | <= 12 | nV/rtHz | 24.3 | 27.8 | 22.1 | 20.9 | 33.2 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
+| im3 (stretch) | <= -45 | dBc | -54.9 | -52 | -50.8 | -50.3 | -56.3 | met |
 | logic_bench | <= 0 |  | 0 |  |  |  |  | met |
 | flow_violations | <= 0 |  | 0 |  |  |  |  | met |
 | flow_slack_slow | >= 0 | ns | 2.09 |  |  |  |  | met |
 | flow_slack_fast | >= 0 | ns | 2.04 |  |  |  |  | met |
+| gain_lo_span | >= 1.8 .. <= 2.2 | V/V | 1.9..2.11 | 1.92..2.14 |  |  | 1.95..2.11 | met |
+| gain_hi_span | >= 4.5 .. <= 5.5 | V/V | 4.79..5.36 | 4.8..5.44 |  |  | 4.98..5.42 | met |
 
 What misses, in short (each with its attempts in docs/design-notes.md):
 
@@ -104,18 +110,24 @@ What misses, in short (each with its attempts in docs/design-notes.md):
   what it would cost: the low range passes 1 GHz near 1.4 times the followers' and tail current at tt (about 7 mA
   of supply) and 1.5 times at ss_cold (1029 MHz, 7.8 mA), with the gain rising too, while the high range, set by
   its output pole, hardly moves (243-259 MHz).
-- function at ss_cold, fs_hot and sf_hot (10.5-10.8 %): the gain rows are held by follower B's bias law (1.13 I_B
-  less 0.06 of the tail reference) to 1.82-2.09 and 4.53-5.45 V/V, and the transient's settled gains sit about 2 %
-  under the ac figures. A replica G_m loop was rejected by review: its replica's offset gives about 24 % sigma of
+- function at fs_hot (10.7 %): follower B's bias law (1.238 I_B less 0.189 of the v2 stack's current and 0.038 of
+  the tail reference) holds the gain rows to 1.83-2.13 and 4.63-5.27 V/V at the five corners and within their
+  windows at every supply and temperature crossing of tt, ss and ff; at fs_hot the low range sits at 1.83 V/V and
+  the transient's settled gains about 2 % under the ac figures. A replica G_m loop was rejected by review: its replica's offset gives about 24 % sigma of
   gain (docs/runs/gmloop_replica.txt).
-- thd_lo at ss_cold, fs_hot and sf_hot (-38.9, -35.8, -38.2 dBc): follower B's distortion, multiplied by the quad,
-  with B's droop between 5 and 60 MHz; measured stage by stage in the design notes. At the fs process, 85 C, the
-  figure follows the supply (`make thd-supply`, docs/runs/thd_supply.txt).
+- thd_lo at fs_hot and sf_hot (-36.5, -38.9 dBc), and at the typical process at 1.14 V, 85 C (-38.8 dBc, `make
+  crossings`): follower B's distortion, multiplied by the quad, with B's droop between 5 and 60 MHz; measured stage
+  by stage in the design notes. At the fs process, 85 C, the figure follows the supply (`make thd-supply`,
+  docs/runs/thd_supply.txt).
+- Crossings of the ranges that no locked corner holds (`make crossings`, docs/runs/crossings.txt): thd_lo at the
+  slow and the fast process at 1.14 V, 85 C, low resistors (-34.1, -39.6 dBc); gain_hi 5.55 V/V at the sf process,
+  1.26 V, 27 C, high resistors; and at the fast process, 1.14 V, 85 C, the output common mode 22 mV under 0.60 V,
+  which the start-up row allows 20 mV.
 
-Supply current by block (idd bench, 1.20 V, 27 C, mA, tt / ss / fs / sf / ff process): load 4.49 / 4.19 / 4.80 /
-4.87 / 4.24 (the quad's tail flows through the load's sources); followers 0.72 / 0.61 / 0.83 / 0.85 / 0.65; bias
-0.164 / 0.145 / 0.182 / 0.184 / 0.152; CMFB 0.057 / 0.047 / 0.066 / 0.067 / 0.052; logic below 0.1 uA; in all
-5.44 / 5.00 / 5.88 / 5.97 / 5.09. The datasheet gives the supply current at each corner's own supply and
+Supply current by block (idd bench, 1.20 V, 27 C, mA, tt / ss / fs / sf / ff process): load 4.49 / 4.19 / 4.79 /
+4.87 / 4.23 (the quad's tail flows through the load's sources); followers 0.71 / 0.62 / 0.81 / 0.85 / 0.62; bias
+0.165 / 0.146 / 0.183 / 0.185 / 0.153; CMFB 0.057 / 0.047 / 0.066 / 0.067 / 0.052; logic below 0.1 uA; in all
+5.43 / 5.01 / 5.86 / 5.98 / 5.06. The datasheet gives the supply current at each corner's own supply and
 temperature too.
 
 ### The drawn core

@@ -19,7 +19,7 @@ docs/datasheet_template.md.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd, vss | supply | 1.14-1.26 V | supply and ground; the IP draws about 6 mA (idd row) |
+| vdd, vss | supply | 1.14-1.26 V | supply and ground; the supply current is given under the operating conditions |
 | inp, inn | input | common mode 0.30 V (from the transimpedance stage), differential up to +-150 mV (low range) or +-60 mV (high range) for 600 mVpp out | differential input; gates only (the followers), no DC current |
 | outp, outn | output | common mode 0.60 V (2 x the input common mode, set by the CMFB with an rppd ratio), 600 mVpp differential | differential output; the load assumed below |
 | iref | input, current | 100 uA pushed into the pin from vdd; the pin sits near 0.44-0.52 V (into an NMOS diode) | reference of the trim DAC only (I_unit = iref / 84); the amplifier biases itself |
@@ -40,6 +40,20 @@ reaches the DAC in offset binary, d = w + 32, with complements; rng reaches the 
 | source | 50 ohm on each input (the benches' sources) |
 | load on each output (assumed) | 150 fF plus one gate of the equalizer's input pair (sg13_lv NMOS, 6.8 um / 0.2 um, 8 fingers): 165 fF in all at tt (the model bench's loaded and unloaded output impedances at 10 MHz; about 15 fF of it the equalizer pair) |
 | corners judged | tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -40 C, R and C high), fs_hot (fs, 1.14 V, 85 C, R and C low), sf_hot (sf, 1.14 V, 85 C, R low, C high), ff_cold (ff, 1.26 V, -40 C, R high, C low) |
+
+The supply current is the IP's alone, idle, with both inputs at 0.30 V, trim word 0 and the low range. The first
+column is the idd row (1.20 V and 27 C with each corner's process, the idd bench's sum of the block supplies);
+the second is the start-up bench's current 15 us after the supply ramp at the corner's own supply and
+temperature, less the 0.1 mA trim reference that the bench feeds from vdd. Both are transistor runs of the
+sign-off (pga_quad and pga_fvs extracted, the rest schematic).
+
+| corner | process | at 1.20 V, 27 C (mA) | at the corner's supply and temperature (mA) |
+|---|---|---|---|
+| tt | tt, 1.20 V, 27 C | 5.43 | 5.43 |
+| ss_cold | ss, 1.14 V, -40 C | 5.01 | 5.61 |
+| fs_hot | fs, 1.14 V, 85 C | 5.86 | 5.29 |
+| sf_hot | sf, 1.14 V, 85 C | 5.98 | 5.37 |
+| ff_cold | ff, 1.26 V, -40 C | 5.06 | 6.48 |
 
 ## Block diagram
 
@@ -68,38 +82,41 @@ extraction; the other blocks are simulated from their schematics with estimated 
 
 ## Specification: every row at every corner (generated)
 
-Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on this commit. Source: "transistors" means the whole pga
+Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit f6944d4, the circuit of this
+datasheet. Source: "transistors" means the whole pga
 at transistor level with pga_quad and pga_fvs extracted from their layouts and every other block schematic;
 the sign-off tool's own table labels these runs "schematic" because not every block is drawn. Trim: "before"
 is trim word 0. The idd row is at 1.20 V, 27 C with each corner's process. Stretch rows gate nothing.
 
 | row | limit | unit | tt | ss_cold | fs_hot | sf_hot | ff_cold | status | source | trim | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| function_tt | <= 10 | % | 6.92 |  |  |  |  | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | word +5 | top |
-| function | <= 10 | % | 6.92 | 6.52 | 9.95 | 11.8 | 23.3 | missed at sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | word +5 | top |
-| gain_lo | >= 1.8 .. <= 2.2 | V/V | 2.18 | 2.09 | 1.9 | 1.88 | 2.51 | missed at ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
-| gain_hi | >= 4.5 .. <= 5.5 | V/V | 5.24 | 4.73 | 4.58 | 4.47 | 5.91 | missed at sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
-| bw_lo | >= 1000 | MHz | 623 | 534 | 629 | 699 | 634 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
-| bw_hi | >= 450 | MHz | 253 | 250 | 254 | 266 | 256 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
-| thd_lo | <= -40 | dBc | -44.5 | -42.9 | -38.4 | -40.4 | -48 | missed at fs_hot | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | thd |
-| thd_hi | <= -40 | dBc | -55.3 | -51.7 | -49.1 | -48.1 | -57.1 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | thd |
-| offset_sigma | <= 5 | mV | 3.79 | 4.91 | 3.08 | 3.26 | 5.18 | missed at ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | offset (30 seeds) |
-| trim_pos | >= 15 | mV | 18.6 | 19.4 | 19.5 | 19.9 | 17.5 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
-| trim_neg | <= -15 | mV | -19.2 | -20.1 | -20.1 | -20.6 | -18 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
-| trim_step | <= 0.8 | mV | 0.608 | 0.638 | 0.638 | 0.652 | 0.572 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
-| trim_monotonic | >= 0 | mV | 0.556 | 0.574 | 0.583 | 0.596 | 0.514 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
-| cmfb_pm_lo | >= 55 | deg | 70.1 | 69.7 | 73.8 | 76.4 | 60.9 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | cmfb |
-| cmfb_pm_hi | >= 55 | deg | 70.3 | 69.9 | 74.1 | 76.6 | 61 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | cmfb |
-| fvs_pm | >= 55 | deg | 67.6 | 75.6 | 66 | 62.6 | 68.8 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | fvs |
+| function_tt | <= 10 | % | 4.41 |  |  |  |  | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | word +5 | top |
+| function | <= 10 | % | 4.41 | 3.91 | 10.7 | 8.03 | 2.08 | missed at fs_hot | transistors: pga_quad, pga_fvs extracted; the rest schematic | word +5 | top |
+| gain_lo | >= 1.8 .. <= 2.2 | V/V | 2.08 | 2.13 | 1.83 | 1.88 | 2.06 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
+| gain_hi | >= 4.5 .. <= 5.5 | V/V | 5.27 | 5.1 | 4.63 | 4.66 | 5.14 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
+| bw_lo | >= 1000 | MHz | 639 | 557 | 657 | 751 | 690 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
+| bw_hi | >= 450 | MHz | 252 | 251 | 254 | 267 | 262 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
+| thd_lo | <= -40 | dBc | -42.1 | -41.4 | -36.5 | -38.9 | -43.2 | missed at fs_hot, sf_hot | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | thd |
+| thd_hi | <= -40 | dBc | -55.4 | -53 | -49.2 | -48.8 | -56.9 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | thd |
+| offset_sigma | <= 5 | mV | 2.95 | 3.71 | 2.45 | 2.42 | 4.68 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | offset (30 seeds) |
+| trim_pos | >= 15 | mV | 18.6 | 18.3 | 19.3 | 19 | 20.4 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
+| trim_neg | <= -15 | mV | -19.2 | -18.9 | -19.9 | -19.6 | -21 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
+| trim_step | <= 0.8 | mV | 0.608 | 0.6 | 0.63 | 0.621 | 0.669 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
+| trim_monotonic | >= 0 | mV | 0.556 | 0.54 | 0.576 | 0.568 | 0.6 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
+| cmfb_pm_lo | >= 55 | deg | 69 | 68.8 | 72 | 75.5 | 60.3 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | cmfb |
+| cmfb_pm_hi | >= 55 | deg | 69.2 | 69 | 72.3 | 75.7 | 60.4 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | cmfb |
+| fvs_pm | >= 55 | deg | 68.5 | 73.8 | 66.9 | 61.2 | 69.9 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | fvs |
 | startup | <= 5 | us | 0 | 0 | 0 | 0 | 0 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | startup |
-| idd | <= 6.0 | mA | 6.02 | 5.58 | 6.47 | 6.61 | 5.62 | missed at tt, fs_hot, sf_hot | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | idd |
-| model_gain | <= 3 | % | 1.35 | 1.83 | 2.47 | 1.78 | 1.17 | met | model against transistors (extracted core) | before | model |
-| noise (stretch) | <= 12 | nV/rtHz | 26.2 | 32.4 | 24 | 23.8 | 30.1 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | noise |
-| im3 (stretch) | <= -45 | dBc | -54.6 | -50.6 | -50 | -49.3 | -56.1 | met | model (parameters from the extracted core) | before | model |
+| idd | <= 6.0 | mA | 5.43 | 5.01 | 5.86 | 5.98 | 5.06 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | idd |
+| model_gain | <= 3 | % | 1.35 | 1.73 | 2.51 | 1.86 | 1.58 | met | model against transistors (extracted core) | before | model |
+| noise (stretch) | <= 12 | nV/rtHz | 24.3 | 27.8 | 22.1 | 20.9 | 33.2 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | noise |
+| im3 (stretch) | <= -45 | dBc | -54.9 | -52 | -50.8 | -50.3 | -56.3 | met | model (parameters from the extracted core) | before | model |
 | logic_bench | <= 0 |  | 0 |  |  |  |  | met | RTL and gate netlist, Icarus | - | logic |
 | flow_violations | <= 0 |  | 0 |  |  |  |  | met | stock OpenROAD flow | - | flow |
 | flow_slack_slow | >= 0 | ns | 2.09 |  |  |  |  | met | stock OpenROAD flow, slow Liberty | - | flow |
 | flow_slack_fast | >= 0 | ns | 2.04 |  |  |  |  | met | stock OpenROAD flow, fast Liberty | - | flow |
+| gain_lo_span | >= 1.8 .. <= 2.2 | V/V | 1.9..2.11 | 1.92..2.14 |  |  | 1.95..2.11 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | gain (1.14 / 1.20 / 1.26 V x -40 / 27 / 85 C) |
+| gain_hi_span | >= 4.5 .. <= 5.5 | V/V | 4.79..5.36 | 4.8..5.44 |  |  | 4.98..5.42 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | gain (1.14 / 1.20 / 1.26 V x -40 / 27 / 85 C) |
 
 ## The Verilog-A model (generated)
 
@@ -116,23 +133,23 @@ mismatch, most of it the DAC's half step at word 0):
 
 | parameter | unit | tt | ss_cold | fs_hot | sf_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| gm, low range (`gm_lo`) | mS | 1.63 | 1.475 | 1.53 | 1.521 | 1.796 |
-| gm, high range (`gm_hi`) | mS | 1.645 | 1.486 | 1.546 | 1.536 | 1.795 |
-| f0 of the two poles, low (`f0_lo`) | MHz | 510.5 | 420.4 | 558.8 | 589.6 | 472.9 |
-| q, low (`q_lo`) |  | 1.12 | 1.209 | 1.012 | 1.097 | 1.561 |
-| f0 of the two poles, high (`f0_hi`) | MHz | 567.4 | 456 | 666.4 | 677.4 | 490.4 |
-| q, high (`q_hi`) |  | 0.7597 | 0.7802 | 0.6639 | 0.7211 | 0.8176 |
-| ro per output, low (`ro_lo`) | ohm | 656.2 | 695 | 606.3 | 605.2 | 693.2 |
-| ro per output, high (`ro_hi`) | ohm | 1583 | 1582 | 1467 | 1443 | 1638 |
-| co per output, low (`co_lo`) | fF | 190 | 197.9 | 190.7 | 195.4 | 192.2 |
-| co per output, high (`co_hi`) | fF | 230.8 | 238.2 | 232.8 | 237.6 | 232.8 |
-| c3, low (`c3_lo`) | 1/V^2 | 1.195 | 1.267 | 1.296 | 1.211 | 1.124 |
-| c3, high (`c3_hi`) | 1/V^2 | 2.751 | 3.49 | 3.459 | 3.585 | 2.928 |
-| vos (systematic, no mismatch) (`vos`) | mV | 0.2954 | 0.3187 | 0.3066 | 0.3224 | 0.2679 |
-| gm_trim (`gm_trim`) | mS | 1.99 | 1.901 | 1.899 | 1.858 | 2.118 |
+| gm, low range (`gm_lo`) | mS | 1.624 | 1.553 | 1.545 | 1.588 | 1.636 |
+| gm, high range (`gm_hi`) | mS | 1.642 | 1.572 | 1.564 | 1.609 | 1.535 |
+| f0 of the two poles, low (`f0_lo`) | MHz | 506.6 | 447.7 | 555.3 | 604.3 | 488.3 |
+| q, low (`q_lo`) |  | 1.242 | 1.168 | 1.064 | 1.27 | 2.946 |
+| f0 of the two poles, high (`f0_hi`) | MHz | 570.4 | 505.2 | 669.7 | 715.6 | 394.9 |
+| q, high (`q_hi`) |  | 0.7799 | 0.803 | 0.6819 | 0.7321 | 0.855 |
+| ro per output, low (`ro_lo`) | ohm | 628.5 | 670.6 | 579.4 | 577.6 | 666.4 |
+| ro per output, high (`ro_hi`) | ohm | 1596 | 1610 | 1468 | 1438 | 1667 |
+| co per output, low (`co_lo`) | fF | 194.5 | 201.6 | 196.7 | 199.4 | 194.7 |
+| co per output, high (`co_hi`) | fF | 236.2 | 241.6 | 239.1 | 243.3 | 237.7 |
+| c3, low (`c3_lo`) | 1/V^2 | 1.416 | 1.548 | 1.467 | 1.412 | 1.262 |
+| c3, high (`c3_hi`) | 1/V^2 | 2.669 | 3.439 | 3.235 | 3.46 | 2.153 |
+| vos (systematic, no mismatch) (`vos`) | mV | 0.2954 | 0.2994 | 0.3028 | 0.307 | 0.3128 |
+| gm_trim (`gm_trim`) | mS | 1.99 | 2.022 | 1.921 | 1.95 | 1.812 |
 | ri_ref (`ri_ref`) | ohm | 4887 | 5180 | 4793 | 5189 | 4409 |
-| vocm (`vocm`) | V | 0.5917 | 0.5967 | 0.5878 | 0.5947 | 0.5893 |
-| idd (`idd`) | mA | 6.019 | 6.363 | 5.713 | 5.795 | 7.361 |
+| vocm (`vocm`) | V | 0.5913 | 0.5964 | 0.5865 | 0.5938 | 0.589 |
+| idd (`idd`) | mA | 5.429 | 5.612 | 5.293 | 5.369 | 6.484 |
 
 ## Plots (generated)
 
@@ -150,7 +167,7 @@ Trim transfer: the input-referred shift of each word against word 0 (trim bench,
 ![trim](plots/ds_trim.png)
 
 Offset of the 30 fixed seeds at each corner before trim (offset bench, high range, transistors; sigma
-tt / ss_cold / fs_hot / sf_hot / ff_cold 3.79 / 4.91 / 3.08 / 3.26 / 5.18 mV):
+tt / ss_cold / fs_hot / sf_hot / ff_cold 2.95 / 3.71 / 2.45 / 2.42 / 4.68 mV):
 
 ![offset](plots/ds_offset.png)
 
@@ -195,5 +212,11 @@ trim unless the words are named. Files in docs/runs/.
 
 ## What is not met
 
-Rows that miss at some corner in this run (generated): function missed at sf_hot, ff_cold; gain_lo missed at ff_cold; gain_hi missed at sf_hot, ff_cold; bw_lo missed at tt, ss_cold, fs_hot, sf_hot, ff_cold; bw_hi missed at tt, ss_cold, fs_hot, sf_hot, ff_cold; thd_lo missed at fs_hot; offset_sigma missed at ff_cold; idd missed at tt, fs_hot, sf_hot; noise (stretch) missed at tt, ss_cold, fs_hot, sf_hot, ff_cold. Each is listed with its figures, its
+Rows that miss at some corner in this run (generated): function missed at fs_hot; bw_lo missed at tt, ss_cold, fs_hot, sf_hot, ff_cold; bw_hi missed at tt, ss_cold, fs_hot, sf_hot, ff_cold; thd_lo missed at fs_hot, sf_hot; noise (stretch) missed at tt, ss_cold, fs_hot, sf_hot, ff_cold. Each is listed with its figures, its
 recorded attempts and its reason in signoff/pending and docs/design-notes.md ("Rows still missed").
+
+Inside the ranges, where no locked corner sits (`make crossings`, docs/runs/crossings.txt: transistors, before
+trim), these fail as well: thd_lo at the typical process at 1.14 V, 85 C (-38.8 dBc), and at the slow and the
+fast process at 1.14 V, 85 C with low resistors (-34.1, -39.6 dBc); gain_hi at the sf process, 1.26 V, 27 C
+with high resistors (5.55 V/V); and at the fast process, 1.14 V, 85 C, low resistors, the output common mode
+sits 22 mV under 0.60 V (the start-up row allows 20 mV). Each is listed in signoff/pending.

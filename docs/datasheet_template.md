@@ -75,7 +75,8 @@ extraction; the other blocks are simulated from their schematics with estimated 
 
 ## Specification: every row at every corner (generated)
 
-Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on this commit. Source: "transistors" means the whole pga
+Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit f6944d4, the circuit of this
+datasheet. Source: "transistors" means the whole pga
 at transistor level with pga_quad and pga_fvs extracted from their layouts and every other block schematic;
 the sign-off tool's own table labels these runs "schematic" because not every block is drawn. Trim: "before"
 is trim word 0. The idd row is at 1.20 V, 27 C with each corner's process. Stretch rows gate nothing.
@@ -160,3 +161,9 @@ trim unless the words are named. Files in docs/runs/.
 
 Rows that miss at some corner in this run (generated): {{MISSED}}. Each is listed with its figures, its
 recorded attempts and its reason in signoff/pending and docs/design-notes.md ("Rows still missed").
+
+Inside the ranges, where no locked corner sits (`make crossings`, docs/runs/crossings.txt: transistors, before
+trim), these fail as well: thd_lo at the typical process at 1.14 V, 85 C (-38.8 dBc), and at the slow and the
+fast process at 1.14 V, 85 C with low resistors (-34.1, -39.6 dBc); gain_hi at the sf process, 1.26 V, 27 C
+with high resistors (5.55 V/V); and at the fast process, 1.14 V, 85 C, low resistors, the output common mode
+sits 22 mV under 0.60 V (the start-up row allows 20 mV). Each is listed in signoff/pending.

@@ -231,11 +231,16 @@ Figures: whole pga, signoff runs (drawn core extracted where drawn), tt / ss_col
   1.36-2.59 (hot headroom, switch Ron). (2) Headroom and switch repaired: 1.88-2.51 / 4.47-5.91, function
   6.5-23.3 % (ff_cold: G_m x R 16 % high there). (3) The Vb servo (note 48): gains met at every corner
   (2.00-2.18 / 4.52-5.21) but start-up failed at fs_hot, the followers' loops fell to 45 deg and offset
-  seeds failed; taken out. Pending with figure (2); the servo on follower B alone is the next step.
+  seeds failed; taken out. (4) Follower B's two-term law (note 63): gains met at the five corners, function
+  10.5-10.8 % at ss_cold, fs_hot and sf_hot, gain 4.47-5.86 V/V inside the ranges. (5) Its three-term law (note
+  70): the gain rows met at every supply and temperature crossing of tt, ss and ff; function 10.7 % at fs_hot
+  alone (low range 1.83 V/V there). Pending with figure (5).
 - **thd_lo (<= -40 dBc) at fs_hot.** (1) First cut -17.1 dBc (headroom). (2) Folded followers, the DR-17
   tail and the load's third round: -38.4 dBc; the quad alone there is -46.1 dBc (make dr17) and the whole pga
   reads -42.0 dBc at 1.20 V and -44.2 at 1.26 V (note 49): the load's stack at 1.14 V. (3) With the servo's
-  higher Vb hot: -35.2 dBc. Pending with -38.4 dBc.
+  higher Vb hot: -35.2 dBc. (4) Follower B's three-term law (note 70, lower Vb at the hot corners): -36.5 dBc
+  at fs_hot, -38.9 at sf_hot, -41.4 at ss_cold (met); the typical process at 1.14 V, 85 C reads -38.8 dBc (make
+  crossings). Pending with these figures.
 - **offset_sigma (<= 5 mV) at ff_cold.** (1) First cut 7.3 mV at ff_cold (tt areas). (2) Areas set at ff_cold
   (DR-18: quad 64 um^2 a device as four drawn units, follower M1 36 / 39 um^2 as drawn units): 3.1-5.2 mV, the
   worst at ff_cold. (3) The load's sources at L = 0.25 um in 16 units a side instead of 0.2 um in 8 (the kit's

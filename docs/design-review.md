@@ -51,24 +51,25 @@ inn 0.225 V, word 0), from the ac bench.
 | DR-18 | Offset areas set at ff_cold | quad devices 64 um^2 each as four drawn units in common centroid; follower M1 36 / 39 um^2 (units in a 2 x 2 common centroid, drawn); offset bench at ff_cold; `make dr3` at ff_cold | ff_cold sigma 5.18 mV. **Missed** at ff_cold (pending, with its attempts) |
 | DR-19 | Fold current from the tail fell hot | fold part a V/R current (vcmi over 14 rppd units of R_L); ac bench: the fold cascodes' smallest current at the peak with words +31 / -32 (`i_fold_casc_p31_ua`, `i_fold_casc_m32_ua`); benches/runs/load_alone.sp `fold_ratio` (fold part / (1.5 x peak + DAC share)), make load-alone; fold reference's loop, make fold-loop | fold cascodes' smallest current 317 / 361 / 317 / 408 / 381 uA (+31) and 374 / 415 / 376 / 468 / 439 uA (-32): never below 0.25 mA; fold_ratio 1.17 / 1.10 / 1.20 / 1.22 / 1.11 (docs/runs/load_alone.txt); reference loop 79 / 76 / 83 / 84 / 67 deg (docs/runs/fold_loop.txt). **Met** |
 
-Headroom of the rest at the low-range peak (ac bench, CI run; the architecture asks >= 30 mV): quad 0.346 / 0.376 /
-0.195 / 0.283 / 0.419 V; tail 0.134 / 0.123 / 0.194 / 0.116 / 0.108; fold cascodes 0.082 / 0.061 / 0.046 / 0.031 /
-0.080; fold sources 0.037 / 0.046 / 0.007 / 0.006 / 0.104; output sinks 0.006 / 0.005 / -0.004 / -0.034 / 0.016;
-sink cascodes 0.056 / 0.115 / 0.043 / 0.056 / 0.048. The fold sources and the output sinks are under 30 mV at every
-corner but ff_cold (the sinks below saturation at fs_hot and sf_hot): at 1.14 V the 0.75 V output peak leaves 0.39 V
-for a source and a fold cascode and the 0.44 V trough little more for a sink and its cascode; the load's third
-round traded the 30 mV for capacitance as far as its own deck showed (>= 5 mV there, docs/runs/load_alone.txt),
-and the whole pga's larger gain (2.18 at tt against 2.11 in that deck) takes the rest. Open: it is where thd_lo
-at fs_hot is lost (design-notes 49).
+Headroom of the rest at the low-range peak (ac bench, the sign-off run of commit f6944d4's circuit; the architecture
+asks >= 30 mV): quad 0.357 / 0.385 / 0.199 / 0.279 / 0.454 V; tail 0.158 / 0.149 / 0.219 / 0.146 / 0.125; fold
+cascodes 0.110 / 0.085 / 0.067 / 0.049 / 0.140; fold sources 0.025 / 0.029 / -0.005 / -0.005 / 0.089; output sinks
+-0.012 / -0.010 / -0.027 / -0.055 / 0.002; sink cascodes 0.093 / 0.142 / 0.077 / 0.087 / 0.109. The fold sources
+and the output sinks are under 30 mV at every corner but ff_cold (the sinks below saturation at the other four, the
+sources at fs_hot and sf_hot): at 1.14 V the 0.75 V output peak leaves 0.39 V for a source and a fold cascode and
+the 0.44 V trough little more for a sink and its cascode; the load's third round traded the 30 mV for capacitance
+as far as its own deck showed (>= 5 mV there, docs/runs/load_alone.txt), and the whole pga's larger gain takes
+the rest. Open: it is where thd_lo at fs_hot is lost (design-notes 49).
 
-Crossings (`make crossings`, scripts/crossings.py: each block's shortest bench once at each crossing the ranges
-allow and no locked corner holds; schematic cells, before trim; docs/runs/crossings.txt). No block stopped working;
-the misses are the locked corners' misses, larger: bandwidth at every crossing; the gain spread (1.80 / 4.26 V/V at
-ss, 85 C, 1.14 V, res bcs; 2.36 / 5.72 at ff, 27 C, res wcs; gain_lo 2.20 at ss, -40 C, 1.26 V) and thd_lo -36.0 dBc
-at ss, 85 C, 1.14 V (the load's stack, as at fs_hot); and start-up at ff, 85 C, 1.14 V, where the bench reads 1000 us
-because the final output common mode sits 20.5 mV below 0.60 V (the row allows 20 mV; idd 5.98 mA, the bias
-running). Listed, not mended: the gain and THD cases share the pending rows' causes; the common-mode error at
-ff, 85 C, 1.14 V (0.580 V at fs_hot, a locked corner) is the CMFB's accuracy, open.
+Crossings (`make crossings` on the cells of commit f6944d4, scripts/crossings.py: each block's shortest bench once
+at each crossing the ranges allow and no locked corner holds, and the gain bench at every supply and temperature
+crossing of tt, ss and ff with typical passives; schematic cells with pga_quad and pga_fvs extracted, before trim;
+docs/runs/crossings.txt). No block stopped working. The grid's gains are 1.88-2.11 and 4.67-5.36 V/V: met. Misses:
+bandwidth at every crossing; thd_lo at ss, 85 C, 1.14 V, res bcs (-34.1 dBc), at ff, 85 C, 1.14 V, res bcs (-39.6)
+and at tt, 85 C, 1.14 V (-38.8), thd_lo's cause; gain_hi 5.55 V/V at sf, 27 C, 1.26 V, res wcs (design notes 70);
+start-up at ff, 85 C, 1.14 V, where the bench reads 1000 us because the final output common mode sits 22 mV below
+0.60 V (the row allows 20 mV; idd 5.54 mA, the bias running), the CMFB's accuracy. Each is listed in
+signoff/pending, not mended.
 
 ## The model, the logic, the bad inputs
 
@@ -87,7 +88,7 @@ corner, before trim); bad-input runs: schematic cells through scripts/run_deck.p
 | second review, case 2 | A start-up row that passes when the bias never starts | `make slow-ramp`: 0 to vdd in 1 ms at the five corners (a ramp slow against every loop), the bias and idd read at the end against the operating point | the bias starts at 0.48-0.59 V of supply at every corner; no zero-current state (stuck = 0) |
 | (iref) | Without the trim reference | `make iref-open`: iref left open at the five corners | the trim does nothing (shift under 0.022 mV), gain within 1 %, common mode within 2.6 mV, idd 0.11 mA lower (docs/runs/iref_open.txt) |
 
-## Third revision: DR-20..DR-24 and the review of the G_m loop's plan
+## Third revision: DR-20..DR-25 and the review of the G_m loop's plan
 
 Source: `signoff run signoff/pga.toml` on this commit (pga_quad and pga_fvs extracted, the rest schematic, before
 trim), figures tt / ss_cold / fs_hot / sf_hot / ff_cold, unless a make target is named. F1..F8 are the findings of
@@ -96,11 +97,12 @@ followers, held at G_m,r = 1/R_ref, setting follower B's current).
 
 | id | failing case | severity | fix, or the reason for none | test or run, and result |
 |---|---|---|---|---|
-| DR-20 | G_m = gm_B H_B - gm_A H_A amplifies the A/B phase difference | major | none in this revision: follower B's sinks were split into units (offset) and its current now follows a law of its own; matching the followers' dynamics is open | ac bench: bw_lo 661 / 547 / 686 / 766 / 661 MHz; fvs bench 66.8 / 76.9 / 66.9 / 60.6 / 69.9 deg. Open (bw_lo out of reach) |
+| DR-20 | G_m = gm_B H_B - gm_A H_A amplifies the A/B phase difference | major | none in this revision: follower B's sinks were split into units (offset) and its current now follows a law of its own; matching the followers' dynamics is open | ac bench: bw_lo 639 / 557 / 657 / 751 / 690 MHz; fvs bench 68.5 / 73.8 / 66.9 / 61.2 / 69.9 deg. Open (bw_lo out of reach) |
 | DR-21 | Pole budget: output node, folding node, fold ratio | major | the bandwidth rows are locked out of reach; what 1 GHz would cost is recorded | `make bw-current` (docs/runs/bw_current.txt, schematic): bw_lo 745 / 953 / 1139 / 1425 MHz at 1 / 1.25 / 1.5 / 2 x the followers' and tail current at tt (5.4 / 6.5 / 7.5 / 9.5 mA), 1029 MHz at 1.5 x at ss_cold; bw_hi 243-259 MHz throughout |
-| DR-22 | Gain spread is G_m R_B itself, 1.20 ff/ss at -40 C | blocking | follower B's bias law: 1.13 I_B less 0.06 of the tail reference (pga_bias isrc_fvsb into pga_fvs ibnb); the low-range segment shortened to set the high-to-low ratio | ac bench: gain_lo 2.05 / 1.82 / 1.84 / 1.82 / 2.09, gain_hi 5.42 / 4.53 / 4.86 / 4.72 / 5.45 V/V: met. top bench (word +5): function 7.4 / 10.5 / 10.5 / 10.8 / 8.2 %: open |
-| DR-23 | Supply over 6.0 mA; idd summed whatever columns were written | blocking | tail reference 15 % lower (Mr 1.28u); post_idd requires every block's share and no other | idd bench 5.44 / 5.00 / 5.88 / 5.97 / 5.00 mA: met. tests/test_measure.py test_post_idd_missing_share_fails, test_post_idd_unknown_column_fails |
-| DR-24 | The model is fitted to the pga it is compared with | major | not in this revision (the model's parameters from block runs come with the views' revision) | model_gain 1.35 / 1.91 / 2.71 / 1.88 / 1.37 %; the fold-cascode fault re-cut for the units still moves it (71 % at tt) |
+| DR-22 | Gain spread is G_m R_B itself, 1.20 ff/ss at -40 C | blocking | follower B's bias law: 1.238 I_B less 0.189 of the v2 stack's current and 0.038 of the tail reference (pga_bias isrc_fvsb into pga_fvs ibnb); the low-range segment sets the high-to-low ratio | ac bench: gain_lo 2.08 / 2.13 / 1.83 / 1.88 / 2.06, gain_hi 5.27 / 5.10 / 4.63 / 4.66 / 5.14 V/V: met. top bench (word +5): function 4.4 / 3.9 / 10.7 / 8.0 / 2.1 %: open |
+| DR-23 | Supply over 6.0 mA; idd summed whatever columns were written | blocking | tail reference 15 % lower (Mr 1.28u); post_idd requires every block's share and no other | idd bench 5.43 / 5.01 / 5.86 / 5.98 / 5.06 mA: met. tests/test_measure.py test_post_idd_missing_share_fails, test_post_idd_unknown_column_fails |
+| DR-24 | The model is fitted to the pga it is compared with | major | not in this revision (the model's parameters from block runs come with the views' revision) | model_gain 1.35 / 1.73 / 2.51 / 1.86 / 1.58 %; the fold-cascode fault re-cut for the units still moves it (71 % at tt) |
+| DR-25 | Gain rows held at the five corners, not inside the ranges: 4.47-5.86 V/V at tt, ss, ff | blocking | follower B's law gained a supply-sensitive third term (design notes 70) | gain_lo_span, gain_hi_span: 1.90-2.14, 4.79-5.44 V/V: met |
 | F1 | A 1:64 replica's offset (sigma Vt 3.9 mV on 1 um^2, times (u +- Vb/2)/Vb) is 15 mV against a 70 mV test voltage: gain sigma about 20 % | blocking | the loop is not built; the gain is held by a bias law instead | `make gmloop-replica` (docs/runs/gmloop_replica.txt): twelve seeds at tt, gain_lo 1.31-2.67 V/V |
 | F2 | Replica followers narrower than whole fingers shift the replica's Vb by about 38 mV | blocking | moot (no loop); the replica run used whole-finger followers at 1:8 and 1:9.5 | run above: replica Vb within a few mV at the five corners |
 | F3 | Supply at the sf process with the loop's 0.15 mA | major | moot (no loop); the tail cut alone holds the row | idd 5.97 mA at the sf process: met, 0.03 mA to spare |
@@ -108,7 +110,7 @@ followers, held at G_m,r = 1/R_ref, setting follower B's current).
 | F5 | Output range +-44 % on I1_B is +-35-46 % on Vb, not +-18 % | major | moot (no loop); the bias law moves B's current 4-9 % from the constant-gm value | bias law run (design notes 63) |
 | F6 | 19/16 units of B's sink cannot be built | minor | moot (no loop) | none |
 | F7 | R_ref not derived from the replica's pass | minor | moot (no loop) | none |
-| F8 | The high-to-low ratio (2.26-2.41) is outside any loop | minor | low-range segment 8.2 to 7.0 um: ratio 2.49-2.64 | ac bench gains above |
+| F8 | The high-to-low ratio (2.26-2.41) is outside any loop | minor | low-range segment 8.2 to 7.55 um: ratio 2.40-2.53 | ac bench gains above |
 | matched core | A cascoded beta multiplier with M2 in its own p-well halves the law's spread but its operating point fails at ss_cold | blocking | not kept; the committed core stays and the bias law takes up its error | design notes 62 |
-| thd_lo | thd_lo at the hot corners is follower B's distortion multiplied by the quad, not the load | major | open | thd bench: -41.6 / -38.9 / -35.8 / -38.2 / -43.3 dBc; `make thd-supply`; design notes 65 |
-| offset | Follower B's sinks and the fold cascodes were single draws | major | units as drawn, B's sinks at L = 2.5 um | offset bench, 30 seeds a corner: met at every corner (4.46 mV at ff_cold); `make dr3` 4.49 mV at ff_cold (schematic) |
+| thd_lo | thd_lo at the hot corners is follower B's distortion multiplied by the quad, not the load | major | open | thd bench: -42.1 / -41.4 / -36.5 / -38.9 / -43.2 dBc; `make thd-supply`; design notes 65 |
+| offset | Follower B's sinks and the fold cascodes were single draws | major | units as drawn, B's sinks at L = 2.5 um | offset bench, 30 seeds a corner: met at every corner (4.68 mV at ff_cold); `make dr3` 4.49 mV at ff_cold (schematic) |
