@@ -158,7 +158,7 @@ Gain against frequency in both ranges at the five corners (ac bench, transistors
 ![gain](plots/ds_gain.png)
 
 THD at 50 MHz against the differential output amplitude, the model with the transistors' points beside it
-(tt, before trim; scripts/model_records.py build/signoff/pga.sim.model/spec/model/tt (model: that run's pga_model.inc; transistors: its cells.spice, the drawn blocks extracted); vdd 1.2 V; header: tt):
+(tt, before trim; scripts/model_records.py build/signoff/pga/spec/model/tt, the model bench at tt in the sign-off run of commit f6944d4 (model: that run's pga_model.inc; transistors: its cells.spice, the drawn blocks extracted); vdd 1.2 V; header: tt):
 
 ![thd](plots/ds_thd.png)
 

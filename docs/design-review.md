@@ -82,7 +82,7 @@ corner, before trim); bad-input runs: schematic cells through scripts/run_deck.p
 | DR-5 | A wrong sign inverts the gain and the trim's sense | the model bench's fits refuse an inverting gain (fit_cubic, fit_transconductance) and a trim whose +31 does not shift up (trim_gm): tests/test_model_bench.py `test_cubic_fit_bad_inputs`, `test_transconductance_fit_rejects_inverting_and_unstable`, `test_trim_gm_known_and_sign`; model_gain compares signed gains (`test_gain_err_both_orders_and_sign`: an inverted model reads 200 %) | the model's gain is positive at every corner and within 1.2-2.5 % of the transistors at 100 MHz (model_gain); +31 shifts the offset up at every corner |
 | DR-9 | Open rng or trim pins: undefined outputs, an X in Icarus | the logic bench's power-up test: every pin open as the pull-downs make it (tri0), each driven and released, no unknown output from the first sample, RTL and gate netlist (benches/logic.py; tests/test_logic_bench.py counts an RTL with an X on sel_b as unknown); `make dr9` at the five corners | logic_bench 0 failures of 1218 checks (RTL and gates); open pins read word 0 and the low range at every corner, gain 1.86-2.49 V/V, idd as with the pins driven (docs/runs/dr9_open_pins.txt) |
 | DR-15 | A pole-zero doublet in the passband | the model's fit leaves out the followers' slow doublet (|g| about 2 % down near 60 MHz); its error at 100 MHz is read at every corner (model_gain) | the model reads 1.2-2.5 % high at 100 MHz at every corner (the doublet's dip), under the row's 3 %; the model's -3 dB points: high range +1.1..+1.8 %, low range 3-6 % low (benches/model.py figures bw_*_model_mhz) |
-| DR-1, DR-17 | Linearity against amplitude, not only at 600 mVpp | `make model-records`: THD at 50 MHz against output amplitude from the model, with transistor points at 0.3, 0.6 and 0.9 Vpp (tt) | model -44.8 / -55.8 dBc at 600 mVpp against the transistors' -44.5 / -55.3 (low / high); at 0.9 Vpp the transistors -35.5 / -45.1 dBc (docs/runs/model_records.txt) |
+| DR-1, DR-17 | Linearity against amplitude, not only at 600 mVpp | `make model-records`: THD at 50 MHz against output amplitude from the model, with transistor points at 0.3, 0.6 and 0.9 Vpp (tt) | model -42.4 / -56.3 dBc at 600 mVpp against the transistors' -42.1 / -55.4 (low / high); at 0.9 Vpp the transistors -33.0 / -45.7 dBc (docs/runs/model_records.txt) |
 | DR-19 | The fold current with a full trim word's share at the folding node | `make trim-extremes`: THD at 600 mVpp with words +31 and -32, outputs centred, tt, fs_hot, sf_hot | THD 0.8-1.6 dB worse than at word 0; low range -39.2 dBc at sf_hot (word 0 -40.3): a part trimmed to its extremes misses thd_lo there; an ideal current in place of the DAC gives the same, so the imbalance in the quad, not the DAC (design-notes 59); listed, not mended |
 | DR-10 | Output common mode | the model carries vocm and 2 x the input common mode; `make slow-ramp`: the final output common mode after a 1 ms ramp at 1.14 and 1.26 V | 0.588-0.597 V at the ramp's end, equal to each corner's operating point (docs/runs/slow_ramp.txt) |
 | second review, case 2 | A start-up row that passes when the bias never starts | `make slow-ramp`: 0 to vdd in 1 ms at the five corners (a ramp slow against every loop), the bias and idd read at the end against the operating point | the bias starts at 0.48-0.59 V of supply at every corner; no zero-current state (stuck = 0) |
