@@ -105,7 +105,8 @@ and trim state: [docs/datasheet.md](docs/datasheet.md).
 
 What misses, in short (each with its attempts in docs/design-notes.md):
 
-- Bandwidth, both ranges: out of reach of this architecture within the supply row, locked with its attempts. A
+- Bandwidth, both ranges: out of reach of this architecture within the supply row, locked with its attempts
+  (doc/attempts/). A
   sweep of the followers' and the tail's current (`make bw-current`, docs/runs/bw_current.txt, schematic) records
   what it would cost: the low range passes 1 GHz near 1.4 times the followers' and tail current at tt (about 7 mA
   of supply) and 1.5 times at ss_cold (1029 MHz, 7.8 mA), with the gain rising too, while the high range, set by
@@ -113,8 +114,8 @@ What misses, in short (each with its attempts in docs/design-notes.md):
 - function at fs_hot (10.7 %): follower B's bias law (1.238 I_B less 0.189 of the v2 stack's current and 0.038 of
   the tail reference) holds the gain rows to 1.83-2.13 and 4.63-5.27 V/V at the five corners and within their
   windows at every supply and temperature crossing of tt, ss and ff; at fs_hot the low range sits at 1.83 V/V and
-  the transient's settled gains about 2 % under the ac figures. A replica G_m loop was rejected by review: its replica's offset gives about 24 % sigma of
-  gain (docs/runs/gmloop_replica.txt).
+  the transient's settled gains about 2 % under the ac figures. A replica G_m loop was rejected by review: its
+  replica's offset gives about 24 % sigma of gain (docs/runs/gmloop_replica.txt).
 - thd_lo at fs_hot and sf_hot (-36.5, -38.9 dBc), and at the typical process at 1.14 V, 85 C (-38.8 dBc, `make
   crossings`): follower B's distortion, multiplied by the quad, with B's droop between 5 and 60 MHz; measured stage
   by stage in the design notes. At the fs process, 85 C, the figure follows the supply (`make thd-supply`,

@@ -378,7 +378,8 @@ otherwise `signoff sim` with pga_quad and pga_fvs extracted; before trim.
     solver's iteration count.
 70. **Gain inside the supply and temperature ranges.** The law of note 63 was set on the five corners, where tt
     sits at 1.20 V alone and ff at 1.26 V, -40 C alone; the gain bench at every crossing of 1.14 / 1.20 / 1.26 V and
-    -40 / 27 / 85 C read 4.47-5.86 V/V (high range) at tt, ss and ff. 0 V ammeters between the quad's drains and the
+    -40 / 27 / 85 C read 4.47-5.86 V/V (high range) at tt, ss and ff with typical passives, up to 6.01 with high
+    resistors (scratch runs of the same deck). 0 V ammeters between the quad's drains and the
     folding nodes split the gain into the quad's G_m and the fold's transimpedance: at a fixed Vb the gain rose
     about 4 % per 120 mV of supply (G_m with the quad's Vds, the fold's share as the fold cascodes' Vds grows), and
     over temperature it peaked near 27 C (G_m falls hot faster than Vb rises; the fold's share rises hot). A re-fit
@@ -389,8 +390,7 @@ otherwise `signoff sim` with pga_quad and pga_fvs extracted; before trim.
     temperature crossing with typical resistors, ss and ff with the high ones, low resistors at the hot low supply
     and at 27 C, fs_hot, sf_hot), linear in the three widths about a first point (scratch runs, schematic cells,
     quad and followers extracted), with Vb at fs_hot and sf_hot no higher than before (167 and 174 mV against 176:
-    thd_lo) and at least 72 mV at ff_cold (77 before: offset).
-    Not kept: a share of rsil in each load and reference resistor (its +3100 ppm/K would cancel the hot fall:
+    thd_lo) and at least 72 mV at ff_cold (77 before: offset). Not kept: a share of rsil in each load and reference resistor (its +3100 ppm/K would cancel the hot fall:
     +-6.0 to 7.5 % at a 0.2-0.5 share), because the loads are rppd by the specification; an rppd current from vdd
     into a diode as the supply term (too strong at 0.5 uA, 13 % worst); fold cascodes of L = 0.15-0.18 um (1 % of
     the supply term, bandwidth lost). Left: the slow-NMOS, fast-PMOS process at 1.26 V, 27 C with high resistors,
