@@ -843,9 +843,8 @@ def test_post_gain_known_gains_ranges_not_swapped(tmp_path, capsys, g_lo, g_hi):
     write_complex(tmp_path / "gain_lo.dat", f, one_pole(f, g_lo, 700e6))
     write_complex(tmp_path / "gain_hi.dat", f, one_pole(f, g_hi, 250e6))
     m.post_gain(str(tmp_path))
-    out = capsys.readouterr().out
-    got_lo = float(out.split("gain_lo_vv = ")[1].split()[0])
-    got_hi = float(out.split("gain_hi_vv = ")[1].split()[0])
+    figs = figures(capsys)
+    got_lo, got_hi = figs["gain_lo_vv"], figs["gain_hi_vv"]
     # a one-pole response at 10 MHz reads 0.1 % (lo) and 0.08 % (hi) under its DC gain
     assert got_lo == pytest.approx(g_lo / math.sqrt(1 + (10 / 700) ** 2), rel=1e-4)
     assert got_hi == pytest.approx(g_hi / math.sqrt(1 + (10 / 250) ** 2), rel=1e-4)
@@ -856,7 +855,7 @@ def test_post_gain_inverted_reads_negative(tmp_path, capsys):
     write_complex(tmp_path / "gain_lo.dat", f, -one_pole(f, 2.0, 700e6))
     write_complex(tmp_path / "gain_hi.dat", f, one_pole(f, 5.0, 250e6))
     m.post_gain(str(tmp_path))
-    assert float(capsys.readouterr().out.split("gain_lo_vv = ")[1].split()[0]) < -1.9
+    assert figures(capsys)["gain_lo_vv"] < -1.9
 
 
 def test_post_gain_missing_or_garbled_fails(tmp_path):
