@@ -399,3 +399,8 @@ otherwise `signoff sim` with pga_quad and pga_fvs extracted; before trim.
     the output common mode is within 10 mV of its final value only at about 1.8 us; the square wave began at 1.5 us,
     so the low range's gain was read with the common mode still falling (0.69 to 0.65 V over its windows). The
     same held for the circuit before note 70. Fix: the stimulus and the range toggle 1 us later (2.5 and 2.59 us).
+72. **Tooling.** The sign-off marked bw_lo and bw_hi as errors: the lock now names each attempt by a record file
+    (doc/attempts/), and the copied limits still held the attempts as text. Fix: the limits copied again and the
+    eight records written. results_table.py kept one figure a corner, the last read, so a row judged at several
+    supplies and temperatures showed and judged only its last point; it now keeps them all, gives their span and
+    judges each (tests/test_results_table.py).
