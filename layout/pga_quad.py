@@ -9,6 +9,11 @@ Floor plan, bottom to top: substrate-tie ring around everything; the tail in two
 of quad units in two mirrored row pairs, each pair sharing a gate channel between its rows; a dummy row. Dummy
 columns (two fingers each) close the array at the sides. All dummies have gate, source and drain on vss (LVS drops them).
 
+Substrate ties: besides the ring, a ptap1 strip from side to side in each of the three 1 um gaps where two rows face
+each other with their source/drain edges (below the array, between the row pairs, above the array), its Metal1 joined
+to the ring's at both ends. Every quad row then has one such strip along it, and every point of N+ active is within
+20 um of a tie (LU.b, read for each part of the active; layout/tie_reach.py checks it in make layout).
+
 Common centroid: the four devices M1..M4, four units each (nmos 20u/0.8u, ng=4), in a 4 x 4 Latin square that is
 point-symmetric about the array's centre: every device has one unit in each row and each column, so its centroid
 is the array's centre in both axes. The left-right mirror of the array swaps M1<->M3 and M2<->M4, which is the
@@ -69,6 +74,8 @@ BUS = {"fp": (-4.0, -1.0),      # 3.0 um: 6 mA, the whole tail in one drain at t
 TAIL_BUS_VSS = (-3.5, -1.5)     # 2.0 um a side under the array's fp/fn buses, down to the ring
 MIRROR_NET = {"fp": "fn", "ga_p": "ga_n", "gb_p": "gb_n", "vs_q": "vs_q"}
 RING_GAP = 0.6                  # from the outermost bus to the ring
+TIE_L = 0.30                    # tie strip in a 1.0 um row gap: its pSD 0.32 um from the rows' gates (pSD.j 0.30)
+TIE_END = 0.5                   # tie strip's Activ short of the ring's: no contact of the two within Cnt.b's 0.18 um
 
 
 def main():
@@ -109,6 +116,10 @@ def main():
 
     ring_x0 = BUS["gb_p"][0] - RING_GAP - RING_W
     ring_x1 = mirror(ring_x0)
+
+    # gaps where two rows face each other with their source/drain edges: (lower row's top, upper row's bottom)
+    tie_gaps = [(dummy_bottom[0] + FINGER_H, rows[0][0]), (rows[1][0] + FINGER_H, rows[2][0]),
+                (rows[3][0] + FINGER_H, dummy_top[0])]
 
     def hbox(layer, x0, x1, row, r0, r1):
         """A box from x0 to x1 between two heights measured from the row's active edge (see Y)."""
@@ -287,10 +298,14 @@ def main():
     for a, b in ys:
         d.box("Metal2", strap_x[0], a, strap_x[1], b)
 
-    # ---- ring, bus columns, vss to the ring ------------------------------------------------------------------------
+    # ---- ring, tie strips, bus columns, vss to the ring ----------------------------------------------------------
     ring_y0 = tail_rows[-1][0] - 0.18 - 0.8 - RING_W
     ring_y1 = Y(dummy_top, FINGER_H + BAR[1]) + 0.6 + RING_W
     d.ring(ring_x0, ring_y0, ring_x1, ring_y1, RING_W)
+    for lo, hi in tie_gaps:
+        ty = (lo + hi) / 2 - TIE_L / 2
+        d.ptap(ring_x0 + RING_W + TIE_END, ty, ring_x1 - RING_W - TIE_END, ty + TIE_L)
+        d.box("Metal1", ring_x0 + RING_W / 2, ty + TIE_L / 2 - 0.13, ring_x1 - RING_W / 2, ty + TIE_L / 2 + 0.13)  # PCell's band, to the ring
     for right in (False, True):
         bx0, bx1 = vss_bus[right]
         d.via("Via1", bx0, ring_y0 + 0.05, bx1, ring_y0 + RING_W - 0.05)

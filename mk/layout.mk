@@ -1,6 +1,7 @@
 # Layout of the drawn blocks (pga_quad, pga_fvs): KLayout scripts in layout/ write build/gds/.
 #
-#   make layout       build/gds/NAME.gds for each layout/pga_NAME.py (the kit's PCells, straight metal by script)
+#   make layout       build/gds/NAME.gds for each layout/pga_NAME.py (the kit's PCells, straight metal by script),
+#                     then layout/tie_reach.py: every point of N+ active within 20 um of a substrate tie (LU.b)
 #   make layout-png   docs/plots/pga_quad_layout.png and pga_fvs_layout.png from their GDS (committed; the GDS is not)
 #
 # The scripts run in KLayout with the kit's technology folder, where its PCell library SG13_dev is registered.
@@ -18,6 +19,7 @@ layout:
 	  KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r $$script || exit 1; \
 	done
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds="$(LAYOUTS)" -r layout/tie_reach.py
 
 layout-png: layout
 	@mkdir -p docs/plots

@@ -9,7 +9,8 @@ biases the followers, so the gain follows a resistor ratio; the quad's tail is h
 signed 6-bit word trims the offset through a binary current DAC.
 
 The whole circuit is at transistor level, with its core drawn: pga_quad and pga_fvs are laid out from the kit's
-PCells by KLayout scripts (layout/), DRC clean in the kit's deck, LVS matched (Magic + netgen) and simulated from
+PCells by KLayout scripts (layout/), DRC clean in the kit's deck, every point of their N+ active within 20 um of a
+substrate tie (LU.b, layout/tie_reach.py in `make layout`), LVS matched (Magic + netgen) and simulated from
 their extraction in every bench; every other block is simulated from its schematic. A Verilog-A model
 (model/pga.va) takes its parameters from the transistors at each corner and is compared with them; the control
 logic has a self-checking Icarus bench with a power-up test and goes through the kit's stock OpenROAD flow. The
@@ -135,7 +136,7 @@ temperature too.
 
 | block | area | sign-off (kind analog) | its own row, extracted, five corners |
 |---|---|---|---|
-| pga_quad | 3070.7 um^2 (sign-off's figure): 16 units of 20u/0.8u in a common-centroid 4 x 4 array with a dummy ring, the 96-finger tail beside it with a dummy beyond its diode | signoff/pga_quad.toml: DRC clean, LVS matched, planted fault (a unit typed as its mirror twin) caught by LVS | quad_gm (3.4-5.2 mS): 4.13 / 3.73 / 4.49 / 4.47 / 3.85 mS |
+| pga_quad | 3070.7 um^2 (sign-off's figure): 16 units of 20u/0.8u in a common-centroid 4 x 4 array with a dummy ring, the 96-finger tail beside it with a dummy beyond its diode, a substrate-tie ring and tie strips between the rows | signoff/pga_quad.toml: DRC clean, LVS matched, planted fault (a unit typed as its mirror twin) caught by LVS | quad_gm (3.4-5.2 mS): 4.13 / 3.73 / 4.49 / 4.47 / 3.85 mS |
 | pga_fvs | 18647 um^2 (sign-off's figure): the followers' M1 units in a 2 x 2 common centroid of n-well islands tied to their outputs, dummies, the sinks as interleaved units, the x-node gate capacitors in four rows | signoff/pga_fvs.toml: DRC clean, LVS matched, planted fault (the cascodes' gates on the sinks' bias) caught by LVS | fvs_vb: 0.1215 / 0.0797 / 0.1629 / 0.1623 / 0.0843 V (0.06-0.23 V) |
 
 ![pga_quad layout](docs/plots/pga_quad_layout.png)

@@ -76,7 +76,9 @@ sign-off (pga_quad and pga_fvs extracted, the rest schematic).
 
 pga_quad and pga_fvs are drawn (layout/pga_quad.py, layout/pga_fvs.py: the kit's PCells placed by KLayout
 scripts, DRC clean in the kit's deck, LVS matched by Magic and netgen) and every bench simulates their
-extraction; the other blocks are simulated from their schematics with estimated wire loads (cells/pga_top.spice).
+extraction. Every point of their N+ active is within 20 um of a substrate tie (LU.b read for each part of the
+active by layout/tie_reach.py in `make layout`): at most 10.1 um in pga_quad and 12.1 um in pga_fvs. The other
+blocks are simulated from their schematics with estimated wire loads (cells/pga_top.spice).
 
 ![pga_quad](plots/pga_quad_layout.png) ![pga_fvs](plots/pga_fvs_layout.png)
 

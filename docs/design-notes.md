@@ -404,3 +404,9 @@ otherwise `signoff sim` with pga_quad and pga_fvs extracted; before trim.
     eight records written. results_table.py kept one figure a corner, the last read, so a row judged at several
     supplies and temperatures showed and judged only its last point; it now keeps them all, gives their span and
     judges each (tests/test_results_table.py).
+73. **Layout of pga_quad: substrate ties (LU.b).** The ring alone left the two middle columns of the array's lower
+    rows up to 24.0 um from a tie. The kit's deck passes an N+ region when any part of it is within 20 um, so DRC
+    was clean, but the rule asks it of every part. Fix: a ptap1 strip, 0.30 um, in each of the three 1 um gaps
+    where rows face each other with their source/drain edges, joined to the ring in Metal1; every quad row has one
+    along it. layout/tie_reach.py reads the farthest point of N+ active from a tie in `make layout` and fails above
+    20 um: 10.1 um in pga_quad (in the tail), 12.1 um in pga_fvs.
