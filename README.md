@@ -60,7 +60,7 @@ with its figure, its attempts and its reason, and CI prints it.
 
 ## Results
 
-Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit f6944d4, this circuit: pga_quad and pga_fvs extracted from their
+Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit 7fc181c, this circuit: pga_quad and pga_fvs extracted from their
 layouts, the other blocks schematic (the sign-off table labels the run "schematic" because not every block is
 drawn). Every row is before trim except the function rows, which run the top bench at trim word +5, and the trim
 rows, which sweep the words -32..+31. A start-up figure of 0 us means that the bias current and the output common
@@ -77,7 +77,7 @@ and trim state: [docs/datasheet.md](docs/datasheet.md).
 | row | limit | unit | tt | ss_cold | fs_hot | sf_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | <= 10 | % | 4.41 |  |  |  |  | met |
-| function | <= 10 | % | 4.41 | 3.91 | 10.7 | 8.03 | 2.08 | missed at fs_hot |
+| function | <= 10 | % | 4.41 | 3.91 | 10.7 | 8.03 | 2.09 | missed at fs_hot |
 | gain_lo | >= 1.8 .. <= 2.2 | V/V | 2.08 | 2.13 | 1.83 | 1.88 | 2.06 | met |
 | gain_hi | >= 4.5 .. <= 5.5 | V/V | 5.27 | 5.1 | 4.63 | 4.66 | 5.14 | met |
 | bw_lo | >= 1000 | MHz | 639 | 557 | 657 | 751 | 690 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
@@ -91,7 +91,7 @@ and trim state: [docs/datasheet.md](docs/datasheet.md).
 | trim_monotonic | >= 0 | mV | 0.556 | 0.54 | 0.576 | 0.568 | 0.6 | met |
 | cmfb_pm_lo | >= 55 | deg | 69 | 68.8 | 72 | 75.5 | 60.3 | met |
 | cmfb_pm_hi | >= 55 | deg | 69.2 | 69 | 72.3 | 75.7 | 60.4 | met |
-| fvs_pm | >= 55 | deg | 68.5 | 73.8 | 66.9 | 61.2 | 69.9 | met |
+| fvs_pm | >= 55 | deg | 68.5 | 73.8 | 67 | 61.2 | 69.9 | met |
 | startup | <= 5 | us | 0 | 0 | 0 | 0 | 0 | met |
 | idd | <= 6.0 | mA | 5.43 | 5.01 | 5.86 | 5.98 | 5.06 | met |
 | model_gain | <= 3 | % | 1.35 | 1.73 | 2.51 | 1.86 | 1.58 | met |
@@ -137,7 +137,7 @@ temperature too.
 | block | area | sign-off (kind analog) | its own row, extracted, five corners |
 |---|---|---|---|
 | pga_quad | 3070.7 um^2 (sign-off's figure): 16 units of 20u/0.8u in a common-centroid 4 x 4 array with a dummy ring, the 96-finger tail beside it with a dummy beyond its diode, a substrate-tie ring and tie strips between the rows | signoff/pga_quad.toml: DRC clean, LVS matched, planted fault (a unit typed as its mirror twin) caught by LVS | quad_gm (3.4-5.2 mS): 4.13 / 3.73 / 4.49 / 4.47 / 3.85 mS |
-| pga_fvs | 18647 um^2 (sign-off's figure): the followers' M1 units in a 2 x 2 common centroid of n-well islands tied to their outputs, dummies, the sinks as interleaved units, the x-node gate capacitors in four rows | signoff/pga_fvs.toml: DRC clean, LVS matched, planted fault (the cascodes' gates on the sinks' bias) caught by LVS | fvs_vb: 0.1215 / 0.0797 / 0.1629 / 0.1623 / 0.0843 V (0.06-0.23 V) |
+| pga_fvs | 18647 um^2 (sign-off's figure): the followers' M1 units in a 2 x 2 common centroid of n-well islands tied to their outputs, dummies, the sinks as interleaved units, the x-node gate capacitors in four rows | signoff/pga_fvs.toml: DRC clean, LVS matched, planted fault (the cascodes' gates on the sinks' bias) caught by LVS | fvs_vb: 0.1213 / 0.0798 / 0.1623 / 0.1618 / 0.0841 V (0.06-0.23 V) |
 
 ![pga_quad layout](docs/plots/pga_quad_layout.png)
 ![pga_fvs layout](docs/plots/pga_fvs_layout.png)

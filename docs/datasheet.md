@@ -84,7 +84,7 @@ blocks are simulated from their schematics with estimated wire loads (cells/pga_
 
 ## Specification: every row at every corner (generated)
 
-Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit f6944d4, the circuit of this
+Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit 7fc181c, the circuit of this
 datasheet. Source: "transistors" means the whole pga
 at transistor level with pga_quad and pga_fvs extracted from their layouts and every other block schematic;
 the sign-off tool's own table labels these runs "schematic" because not every block is drawn. Trim: "before"
@@ -93,7 +93,7 @@ is trim word 0. The idd row is at 1.20 V, 27 C with each corner's process. Stret
 | row | limit | unit | tt | ss_cold | fs_hot | sf_hot | ff_cold | status | source | trim | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | function_tt | <= 10 | % | 4.41 |  |  |  |  | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | word +5 | top |
-| function | <= 10 | % | 4.41 | 3.91 | 10.7 | 8.03 | 2.08 | missed at fs_hot | transistors: pga_quad, pga_fvs extracted; the rest schematic | word +5 | top |
+| function | <= 10 | % | 4.41 | 3.91 | 10.7 | 8.03 | 2.09 | missed at fs_hot | transistors: pga_quad, pga_fvs extracted; the rest schematic | word +5 | top |
 | gain_lo | >= 1.8 .. <= 2.2 | V/V | 2.08 | 2.13 | 1.83 | 1.88 | 2.06 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
 | gain_hi | >= 4.5 .. <= 5.5 | V/V | 5.27 | 5.1 | 4.63 | 4.66 | 5.14 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
 | bw_lo | >= 1000 | MHz | 639 | 557 | 657 | 751 | 690 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | ac |
@@ -107,7 +107,7 @@ is trim word 0. The idd row is at 1.20 V, 27 C with each corner's process. Stret
 | trim_monotonic | >= 0 | mV | 0.556 | 0.54 | 0.576 | 0.568 | 0.6 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | words -32..+31 | trim |
 | cmfb_pm_lo | >= 55 | deg | 69 | 68.8 | 72 | 75.5 | 60.3 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | cmfb |
 | cmfb_pm_hi | >= 55 | deg | 69.2 | 69 | 72.3 | 75.7 | 60.4 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | cmfb |
-| fvs_pm | >= 55 | deg | 68.5 | 73.8 | 66.9 | 61.2 | 69.9 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | fvs |
+| fvs_pm | >= 55 | deg | 68.5 | 73.8 | 67 | 61.2 | 69.9 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | fvs |
 | startup | <= 5 | us | 0 | 0 | 0 | 0 | 0 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | startup |
 | idd | <= 6.0 | mA | 5.43 | 5.01 | 5.86 | 5.98 | 5.06 | met | transistors: pga_quad, pga_fvs extracted; the rest schematic | before | idd |
 | model_gain | <= 3 | % | 1.35 | 1.73 | 2.51 | 1.86 | 1.58 | met | model against transistors (extracted core) | before | model |
@@ -137,14 +137,14 @@ mismatch, most of it the DAC's half step at word 0):
 |---|---|---|---|---|---|---|
 | gm, low range (`gm_lo`) | mS | 1.624 | 1.553 | 1.545 | 1.588 | 1.636 |
 | gm, high range (`gm_hi`) | mS | 1.642 | 1.572 | 1.564 | 1.609 | 1.535 |
-| f0 of the two poles, low (`f0_lo`) | MHz | 506.6 | 447.7 | 555.3 | 604.3 | 488.3 |
-| q, low (`q_lo`) |  | 1.242 | 1.168 | 1.064 | 1.27 | 2.946 |
-| f0 of the two poles, high (`f0_hi`) | MHz | 570.4 | 505.2 | 669.7 | 715.6 | 394.9 |
-| q, high (`q_hi`) |  | 0.7799 | 0.803 | 0.6819 | 0.7321 | 0.855 |
-| ro per output, low (`ro_lo`) | ohm | 628.5 | 670.6 | 579.4 | 577.6 | 666.4 |
+| f0 of the two poles, low (`f0_lo`) | MHz | 506.3 | 447.5 | 555 | 604 | 488.3 |
+| q, low (`q_lo`) |  | 1.242 | 1.168 | 1.064 | 1.27 | 2.947 |
+| f0 of the two poles, high (`f0_hi`) | MHz | 570.1 | 504.9 | 669.2 | 715.1 | 394.7 |
+| q, high (`q_hi`) |  | 0.7799 | 0.803 | 0.682 | 0.7321 | 0.855 |
+| ro per output, low (`ro_lo`) | ohm | 628.5 | 670.5 | 579.4 | 577.6 | 666.4 |
 | ro per output, high (`ro_hi`) | ohm | 1596 | 1610 | 1468 | 1438 | 1667 |
-| co per output, low (`co_lo`) | fF | 194.5 | 201.6 | 196.7 | 199.4 | 194.7 |
-| co per output, high (`co_hi`) | fF | 236.2 | 241.6 | 239.1 | 243.3 | 237.7 |
+| co per output, low (`co_lo`) | fF | 194.5 | 201.6 | 196.8 | 199.4 | 194.7 |
+| co per output, high (`co_hi`) | fF | 236.3 | 241.7 | 239.1 | 243.4 | 237.7 |
 | c3, low (`c3_lo`) | 1/V^2 | 1.416 | 1.548 | 1.467 | 1.412 | 1.262 |
 | c3, high (`c3_hi`) | 1/V^2 | 2.669 | 3.439 | 3.235 | 3.46 | 2.153 |
 | vos (systematic, no mismatch) (`vos`) | mV | 0.2954 | 0.2994 | 0.3028 | 0.307 | 0.3128 |

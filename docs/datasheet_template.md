@@ -77,7 +77,7 @@ blocks are simulated from their schematics with estimated wire loads (cells/pga_
 
 ## Specification: every row at every corner (generated)
 
-Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit f6944d4, the circuit of this
+Run: `signoff run signoff/pga.toml` (`make signoff`, the command that CI runs) on commit 7fc181c, the circuit of this
 datasheet. Source: "transistors" means the whole pga
 at transistor level with pga_quad and pga_fvs extracted from their layouts and every other block schematic;
 the sign-off tool's own table labels these runs "schematic" because not every block is drawn. Trim: "before"

@@ -97,7 +97,7 @@ followers, held at G_m,r = 1/R_ref, setting follower B's current).
 
 | id | failing case | severity | fix, or the reason for none | test or run, and result |
 |---|---|---|---|---|
-| DR-20 | G_m = gm_B H_B - gm_A H_A amplifies the A/B phase difference | major | none in this revision: follower B's sinks were split into units (offset) and its current now follows a law of its own; matching the followers' dynamics is open | ac bench: bw_lo 639 / 557 / 657 / 751 / 690 MHz; fvs bench 68.5 / 73.8 / 66.9 / 61.2 / 69.9 deg. Open (bw_lo out of reach) |
+| DR-20 | G_m = gm_B H_B - gm_A H_A amplifies the A/B phase difference | major | none in this revision: follower B's sinks were split into units (offset) and its current now follows a law of its own; matching the followers' dynamics is open | ac bench: bw_lo 639 / 557 / 657 / 751 / 690 MHz; fvs bench 68.5 / 73.8 / 67.0 / 61.2 / 69.9 deg. Open (bw_lo out of reach) |
 | DR-21 | Pole budget: output node, folding node, fold ratio | major | the bandwidth rows are locked out of reach; what 1 GHz would cost is recorded | `make bw-current` (docs/runs/bw_current.txt, schematic): bw_lo 745 / 953 / 1139 / 1425 MHz at 1 / 1.25 / 1.5 / 2 x the followers' and tail current at tt (5.4 / 6.5 / 7.5 / 9.5 mA), 1029 MHz at 1.5 x at ss_cold; bw_hi 243-259 MHz throughout |
 | DR-22 | Gain spread is G_m R_B itself, 1.20 ff/ss at -40 C | blocking | follower B's bias law: 1.238 I_B less 0.189 of the v2 stack's current and 0.038 of the tail reference (pga_bias isrc_fvsb into pga_fvs ibnb); the low-range segment sets the high-to-low ratio | ac bench: gain_lo 2.08 / 2.13 / 1.83 / 1.88 / 2.06, gain_hi 5.27 / 5.10 / 4.63 / 4.66 / 5.14 V/V: met. top bench (word +5): function 4.4 / 3.9 / 10.7 / 8.0 / 2.1 %: open |
 | DR-23 | Supply over 6.0 mA; idd summed whatever columns were written | blocking | tail reference 15 % lower (Mr 1.28u); post_idd requires every block's share and no other | idd bench 5.43 / 5.01 / 5.86 / 5.98 / 5.06 mA: met. tests/test_measure.py test_post_idd_missing_share_fails, test_post_idd_unknown_column_fails |
@@ -114,3 +114,12 @@ followers, held at G_m,r = 1/R_ref, setting follower B's current).
 | matched core | A cascoded beta multiplier with M2 in its own p-well halves the law's spread but its operating point fails at ss_cold | blocking | not kept; the committed core stays and the bias law takes up its error | design notes 62 |
 | thd_lo | thd_lo at the hot corners is follower B's distortion multiplied by the quad, not the load | major | open | thd bench: -42.1 / -41.4 / -36.5 / -38.9 / -43.2 dBc; `make thd-supply`; design notes 65 |
 | offset | Follower B's sinks and the fold cascodes were single draws | major | units as drawn, B's sinks at L = 2.5 um | offset bench, 30 seeds a corner: met at every corner (4.68 mV at ff_cold); `make dr3` 4.49 mV at ff_cold (schematic) |
+
+## Layout rules beyond the kit's deck
+
+The kit's DRC deck is run by the sign-off of each drawn block; the finding below is a rule that the deck reads more
+loosely than its words.
+
+| id | finding | fix | test or run, and result |
+|---|---|---|---|
+| LU.b | The deck passes an N+ region when any part of it lies within 20 um of a substrate tie; in pga_quad the ring alone left the middle units of the lower rows up to 24.0 um from one | ptap1 strips in the three gaps where rows face each other with their source/drain edges, joined to the ring (design notes 73) | layout/tie_reach.py in `make layout` (every point of N+ active; tests/test_tie_reach.py): 10.1 um in pga_quad, 12.1 um in pga_fvs. **Met** |

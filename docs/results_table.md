@@ -2,7 +2,7 @@
 | row | limit | unit | tt | ss_cold | fs_hot | sf_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | <= 10 | % | 4.41 |  |  |  |  | met |
-| function | <= 10 | % | 4.41 | 3.91 | 10.7 | 8.03 | 2.08 | missed at fs_hot |
+| function | <= 10 | % | 4.41 | 3.91 | 10.7 | 8.03 | 2.09 | missed at fs_hot |
 | gain_lo | >= 1.8 .. <= 2.2 | V/V | 2.08 | 2.13 | 1.83 | 1.88 | 2.06 | met |
 | gain_hi | >= 4.5 .. <= 5.5 | V/V | 5.27 | 5.1 | 4.63 | 4.66 | 5.14 | met |
 | bw_lo | >= 1000 | MHz | 639 | 557 | 657 | 751 | 690 | missed at tt, ss_cold, fs_hot, sf_hot, ff_cold |
@@ -16,7 +16,7 @@
 | trim_monotonic | >= 0 | mV | 0.556 | 0.54 | 0.576 | 0.568 | 0.6 | met |
 | cmfb_pm_lo | >= 55 | deg | 69 | 68.8 | 72 | 75.5 | 60.3 | met |
 | cmfb_pm_hi | >= 55 | deg | 69.2 | 69 | 72.3 | 75.7 | 60.4 | met |
-| fvs_pm | >= 55 | deg | 68.5 | 73.8 | 66.9 | 61.2 | 69.9 | met |
+| fvs_pm | >= 55 | deg | 68.5 | 73.8 | 67 | 61.2 | 69.9 | met |
 | startup | <= 5 | us | 0 | 0 | 0 | 0 | 0 | met |
 | idd | <= 6.0 | mA | 5.43 | 5.01 | 5.86 | 5.98 | 5.06 | met |
 | model_gain | <= 3 | % | 1.35 | 1.73 | 2.51 | 1.86 | 1.58 | met |
