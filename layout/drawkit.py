@@ -137,6 +137,7 @@ class Drawing:
         """A substrate tie from the kit's ptap1 PCell filling the rectangle (w along x, l along y)."""
         cell = self.variant("ptap1", {"w": f"{snap(x1 - x0):.3f}u", "l": f"{snap(y1 - y0):.3f}u"})
         self.place(cell, x0, y0)
+        return cell
 
     def ntap(self, x0, y0, x1, y1):
         """An n-well tie from the kit's ntap1 PCell filling the rectangle (w along x, l along y); 1 um wide or more

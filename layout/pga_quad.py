@@ -304,8 +304,10 @@ def main():
     d.ring(ring_x0, ring_y0, ring_x1, ring_y1, RING_W)
     for lo, hi in tie_gaps:
         ty = (lo + hi) / 2 - TIE_L / 2
-        d.ptap(ring_x0 + RING_W + TIE_END, ty, ring_x1 - RING_W - TIE_END, ty + TIE_L)
-        d.box("Metal1", ring_x0 + RING_W / 2, ty + TIE_L / 2 - 0.13, ring_x1 - RING_W / 2, ty + TIE_L / 2 + 0.13)  # PCell's band, to the ring
+        tie = d.ptap(ring_x0 + RING_W + TIE_END, ty, ring_x1 - RING_W - TIE_END, ty + TIE_L)
+        band = d.shapes_of(tie, "Metal1")
+        # the PCell's Metal1 band, carried out to the ring's
+        d.box("Metal1", ring_x0 + RING_W / 2, ty + min(b.bottom for b in band), ring_x1 - RING_W / 2, ty + max(b.top for b in band))
     for right in (False, True):
         bx0, bx1 = vss_bus[right]
         d.via("Via1", bx0, ring_y0 + 0.05, bx1, ring_y0 + RING_W - 0.05)

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------------------------
+# tie_reach.py: N+ active's farthest distance to a substrate tie
+# ---------------------------------------------------------------------------------------------------------------
 """Distance from N+ active to the nearest substrate tie, for each point of the active (LU.b).
 
     klayout -zz -rd gds="build/gds/pga_quad.gds build/gds/pga_fvs.gds" -r layout/tie_reach.py    (make layout)
@@ -14,14 +17,17 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawkit import LAYERS  # noqa: E402
+
 LIMIT = 20.0        # um, LU.b
 STEP = 0.005        # um, bisection's resolution
 SIDES = 256         # polygon for the circle, inside it: at 20 um the reach is short by 3 nm at most
-LAYERS = {"activ": (1, 0), "psd": (14, 0), "nsd_block": (7, 21), "nwell": (31, 0), "pwell_block": (46, 21)}
+BLOCKS = {"nSD_block": (7, 21), "PWell_block": (46, 21)}  # read here only, so not in drawkit's map
 
 
 def layer(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
+    index = layout.find_layer(*(LAYERS.get(name) or BLOCKS[name]))
     return pya.Region() if index is None else pya.Region(cell.begin_shapes_rec(index))
 
 
@@ -52,10 +58,11 @@ def farthest(path):
     top = tops[0]
     dbu = layout.dbu
 
-    pwell = pya.Region(top.bbox()) - layer(layout, top, "pwell_block") - layer(layout, top, "nwell")
-    activ = layer(layout, top, "activ")
-    n_active = (activ - layer(layout, top, "psd") - layer(layout, top, "nsd_block")) & pwell
-    ties = (activ & layer(layout, top, "psd")) & pwell
+    pwell = pya.Region(top.bbox()) - layer(layout, top, "PWell_block") - layer(layout, top, "NWell")
+    activ = layer(layout, top, "Activ")
+    p_plus = layer(layout, top, "pSD")
+    n_active = (activ - p_plus - layer(layout, top, "nSD_block")) & pwell
+    ties = (activ & p_plus) & pwell
     if n_active.is_empty():
         raise ValueError(f"{path}: no N+ active outside NWell")
     if ties.is_empty():
@@ -64,13 +71,15 @@ def farthest(path):
     low, high = 0.0, top.dbbox().width() + top.dbbox().height()
     if not (n_active - reach(ties, high, dbu)).is_empty():
         raise ValueError(f"{path}: N+ active beyond {high:.1f} um of every tie")
+    beyond = n_active  # what is left beyond `low`
     while high - low > STEP:
         middle = (low + high) / 2
-        if (n_active - reach(ties, middle, dbu)).is_empty():
+        left = n_active - reach(ties, middle, dbu)
+        if left.is_empty():
             high = middle
         else:
-            low = middle
-    place = next((n_active - reach(ties, low, dbu)).each()).bbox().to_dtype(dbu).center()
+            low, beyond = middle, left
+    place = next(beyond.each()).bbox().to_dtype(dbu).center()
     return high, (place.x, place.y)
 
 

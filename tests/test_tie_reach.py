@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------------------------
+# test_tie_reach.py: tests of the tie-distance check
+# ---------------------------------------------------------------------------------------------------------------
 """Known-answer tests of layout/tie_reach.py, the farthest distance from N+ active to a substrate tie (LU.b).
 
 The layouts come from tests/cases/tie_layouts.py, written into a temporary folder by KLayout; the figures are

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------------------------
+# tie_layouts.py: layouts with known tie distances
+# ---------------------------------------------------------------------------------------------------------------
 """Small layouts with known tie distances for tests/test_tie_reach.py (written to -rd out=FOLDER).
 
     klayout -zz -rd out=FOLDER -r tests/cases/tie_layouts.py
